@@ -109,7 +109,7 @@ One chain transient of 34 periods (bench lin at 35 dB, ss_cold) takes 59 s on on
 | measure/ | Python measurement code run after decks (loop gain, linearity and THD, settling) |
 | tests/ | pytest tests; tests/cases holds own inputs, tests/faults the planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/, docs/ | design review record, review coverage, design failures |
+| doc/ | design review record and its coverage, design failures |
 | scripts/ | runs at corners the sign-off command does not have |
 
 ## Not done yet
