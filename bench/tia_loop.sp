@@ -1,29 +1,22 @@
 tia loop gains, DM and CM, Tian's method
 .include netlist/tia.sp
+.include bench/tia_load.inc
 .option method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9
 vdd vdda 0 {vdd}
 
 * SURROUNDINGS
-* photodiode, 10 uA bias sink, vcm through 1 kOhm, coupler load
-* 1 GOhm gives the coupler node a DC path, as its reset switch does
-.subckt surround iin outp outn vcm ib vss
+* photodiode, 10 uA bias sink, vcm through 1 kOhm, the next stage
+.subckt surround iin outp outn vcm ib vdda vss
 ibias ib vss 10u
 vcmsrc vcmref vss 1.0
 rcm vcmref vcm 1k
 cpd iin vss 4p
-xclp outp lp cap_cmim w=43.2u l=43.2u
-clp lp vss 100f
-rlp lp vss 1g
-cwp outp vss 20f
-xcln outn ln cap_cmim w=43.2u l=43.2u
-cln ln vss 100f
-rln ln vss 1g
-cwn outn vss 20f
+xload outp outn vdda vss tiaload
 .ends
 
 * REFERENCE COPY
 iphr iinr 0 dc 1u ac 1
-xsr iinr outpr outnr vcmr ibr 0 surround
+xsr iinr outpr outnr vcmr ibr vdda 0 surround
 xr iinr outpr outnr vcmr ibr vdda 0 tia
 
 * PROBED COPY
@@ -32,7 +25,7 @@ xr iinr outpr outnr vcmr ibr vdda 0 tia
 * with opposite sign) and is then inserted again as a copy through the probe.
 * The copies use the leaf's sizes; the check below fails the run if they differ.
 iph iin 0 dc 1u ac 1
-xs iin outp outn vcm ib 0 surround
+xs iin outp outn vcm ib vdda 0 surround
 xt iin outp outn vcm ib vdda 0 tia
 
 .subckt cancelrf a b vss

@@ -1,5 +1,6 @@
 tia input-referred current noise at 50 kHz
 .include netlist/tia.sp
+.include bench/tia_load.inc
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 vdd vdda 0 {vdd}
 * bias sink and vcm through 1 kOhm
@@ -10,15 +11,8 @@ rcm vcmsrc vcm 1k
 cpd iin 0 4p
 iph iin 0 dc 1u ac 1
 xt iin outp outn vcm ib vdda 0 tia
-* coupler load; 1 GOhm gives the coupler node a DC path, as its reset switch does
-xclp outp lp cap_cmim w=43.2u l=43.2u
-clp lp 0 100f
-rlp lp 0 1g
-cwp outp 0 20f
-xcln outn ln cap_cmim w=43.2u l=43.2u
-cln ln 0 100f
-rln ln 0 1g
-cwn outn 0 20f
+* next stage
+xload outp outn vdda 0 tiaload
 .control
 noise v(outp,outn) iph dec 1 50k 50k 1
 setplot noise1
