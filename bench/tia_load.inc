@@ -1,8 +1,6 @@
 * the TIA's next stage as the chain has it: C1 into the post-amp at 35 dB
-* The deck provides node vdda; the subcircuit also holds the bias the post-amp takes from the bias block.
-
-.include netlist/accouple.sp
-.include netlist/postamp.sp
+* The deck includes accouple and postamp; the subcircuit also holds the bias the post-amp takes
+* from the bias block.
 
 .subckt tiaload tp tn vdda vss
 * WIRES

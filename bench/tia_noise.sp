@@ -1,5 +1,7 @@
 tia input-referred current noise at 50 kHz
 .include netlist/tia.sp
+.include netlist/accouple.sp
+.include netlist/postamp.sp
 .include bench/tia_load.inc
 .option reltol=1e-6 abstol=1e-15 vntol=1e-9
 vdd vdda 0 {vdd}
@@ -17,9 +19,8 @@ xload outp outn vdda 0 tiaload
 noise v(outp,outn) iph dec 1 50k 50k 1
 setplot noise1
 let in_pa = inoise_spectrum*1e12
-* feedback resistors' share
+* No share by device: the extracted TIA's devices are renumbered.
 let zt_kohm = onoise_spectrum/inoise_spectrum/1e3
-let rf_pa = sqrt(onoise_n.xt.xrfp.nr1^2 + onoise_n.xt.xrfn.nr1^2)/zt_kohm*1e9
-print in_pa rf_pa zt_kohm
+print in_pa zt_kohm
 .endc
 .end

@@ -23,8 +23,8 @@ xgil dp dn lop lon OUTP OUTN ib_gil VDDA VSS gilbert
 xlo REF lop lon VDDA VSS lodrv
 
 * WIRE LOADS
-* Estimates until the blocks are drawn: 50 fF on the input and the coupled nodes, 20 fF elsewhere.
-cwiin IIN VSS 50f
+* Estimates for the wiring between blocks not yet drawn: 50 fF on the coupled nodes, 20 fF
+* elsewhere. IIN has none, since the drawn TIA holds all of that net.
 cwref REF VSS 20f
 cwap ap VSS 50f
 cwan an VSS 50f

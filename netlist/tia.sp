@@ -40,8 +40,8 @@ xrsp outp sense vss rppd w=0.5u l=96u b=15
 xrsn outn sense vss rppd w=0.5u l=96u b=15
 * tail 10 uA
 xpc cmtail ib vdda vdda sg13_hv_pmos w=8u l=2u ng=2
-xc1 cmgate sense cmtail cmtail sg13_hv_pmos w=20u l=1u
-xc2 cmdump vcm cmtail cmtail sg13_hv_pmos w=20u l=1u
+xc1 cmgate sense cmtail cmtail sg13_hv_pmos w=20u l=1u ng=2
+xc2 cmdump vcm cmtail cmtail sg13_hv_pmos w=20u l=1u ng=2
 xmd cmgate cmgate vss vss sg13_hv_nmos w=2u l=4u
 * same drain voltage as xmd: no systematic offset
 xmdd cmdump cmdump vss vss sg13_hv_nmos w=2u l=4u

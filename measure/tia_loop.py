@@ -1,0 +1,98 @@
+import os
+import re
+import subprocess
+
+from common import MeasureError, command, run_folder
+from loop import phase_margin, read_sweep
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DECK = os.path.join(ROOT, "bench", "tia_loop.sp")
+
+# net, device model, probe node: the feedback resistors at the inputs, the CMFB filter at the sinks
+BREAKS = [("iin", "rppd", "loopbreakp"), ("dummy", "rppd", "loopbreakn"), ("sinkgate", "rhigh", "loopbreakc")]
+FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command", re.I | re.M)
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def break_loops(text, cell="tia"):
+    """The netlist with, inside `cell`, each resistor that ends on a break net moved to its probe node.
+
+    Exactly one resistor of the named model may touch each net, in the schematic as in an extraction.
+    """
+    lines = logical_lines(text)
+    starts = [n for n, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{cell}\s", line, re.I)]
+    if len(starts) != 1:
+        raise MeasureError(f"{len(starts)} definitions of subcircuit {cell}")
+    start = starts[0]
+    end = next((n for n in range(start, len(lines)) if re.match(r"\s*\.ends\b", lines[n], re.I)), None)
+    if end is None:
+        raise MeasureError(f"subcircuit {cell} has no .ends")
+    for net, model, probe in BREAKS:
+        hits = []
+        for n in range(start + 1, end):
+            words = lines[n].split()
+            if not words or words[0][0].lower() != "x":
+                continue
+            nodes = [w for w in words[1:] if "=" not in w]
+            if nodes[-1].lower() == model and net in nodes[:2]:
+                hits.append((n, words, nodes[:2].index(net) + 1))
+        if len(hits) != 1:
+            raise MeasureError(f"{len(hits)} {model} resistors end on {net} in {cell}; the loop needs one")
+        n, words, position = hits[0]
+        words[position] = probe
+        lines[n] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
+def deck_body(path):
+    """The deck less its title and the leaves it includes, with includes made absolute."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()[1:]
+    body = []
+    for line in lines:
+        words = line.split()
+        if words[:1] == [".include"]:
+            if words[1].startswith("netlist/"):
+                continue
+            line = f".include {os.path.join(ROOT, words[1])}"
+        body.append(line)
+    return "\n".join(body) + "\n"
+
+
+def main(argv):
+    folder = run_folder(argv)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ.get(name, "")):
+            raise MeasureError(f"{name} names no file")
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        broken = break_loops(handle.read())
+    with open(os.path.join(folder, "tia_broken.spice"), "w") as handle:
+        handle.write(broken)
+    with open(os.path.join(folder, "tia_loop.sp"), "w") as handle:
+        handle.write("tia loop gains at series probes\n")
+        handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n.include tia_broken.spice\n")
+        handle.write(deck_body(DECK))
+    result = subprocess.run(["ngspice", "-b", "tia_loop.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "tia_loop.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or FAILURE.search(log):
+        raise MeasureError(f"ngspice failed; see {os.path.join(folder, 'tia_loop.log')}")
+    for mode in ("dm", "cm"):
+        freq, gain = read_sweep(os.path.join(folder, f"loop_{mode}.txt"))
+        margin, crossing = phase_margin(freq, gain)
+        print(f"{mode}_pm_deg = {margin:.2f}")
+        print(f"{mode}_fc_mhz = {crossing / 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    command(main, "tia_loop")
