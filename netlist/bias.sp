@@ -103,7 +103,10 @@ xc2p clk clkn vdda vdda sg13_hv_pmos w=2u l=0.5u
 xc2n clk clkn vss vss sg13_hv_nmos w=1u l=0.5u
 * D flip-flop on the rising edge of ref, static master-slave
 * If ref stops, it keeps what it last sampled and rst stays there.
-* Feedback as strong as the forward path: clocked, so it never fights a write.
+* The feedback gates are keepers, far weaker than the write gates. clk lags clkn by one
+* inverter, so the write and the feedback conduct together at every edge. An equal fight
+* made the slave flip regeneratively inside one time step at the release edge, and the
+* solver's iterates ran off to hundreds of volts ('timestep too small').
 * master: open while clk is low
 * It samples requestn, so the slave's node sa holds the request itself and sa low is
 * the released state. With a static clock the slave may still settle either way in an
@@ -114,8 +117,9 @@ xm2p mb ma vdda vdda sg13_hv_pmos w=2u l=0.5u
 xm2n mb ma vss vss sg13_hv_nmos w=1u l=0.5u
 xm3p mf mb vdda vdda sg13_hv_pmos w=2u l=0.5u
 xm3n mf mb vss vss sg13_hv_nmos w=1u l=0.5u
-xm4n mf clk ma vss sg13_hv_nmos w=1u l=0.5u
-xm4p mf clkn ma vdda sg13_hv_pmos w=2u l=0.5u
+* keeper: W/L 0.15 against the write gate's 2
+xm4n mf clk ma vss sg13_hv_nmos w=0.3u l=2u
+xm4p mf clkn ma vdda sg13_hv_pmos w=0.3u l=2u
 * slave: open while clk is high
 xs1n mb clk sa vss sg13_hv_nmos w=1u l=0.5u
 xs1p mb clkn sa vdda sg13_hv_pmos w=2u l=0.5u
@@ -123,8 +127,9 @@ xs2p q sa vdda vdda sg13_hv_pmos w=2u l=0.5u
 xs2n q sa vss vss sg13_hv_nmos w=1u l=0.5u
 xs3p sf q vdda vdda sg13_hv_pmos w=2u l=0.5u
 xs3n sf q vss vss sg13_hv_nmos w=1u l=0.5u
-xs4n sf clkn sa vss sg13_hv_nmos w=1u l=0.5u
-xs4p sf clk sa vdda sg13_hv_pmos w=2u l=0.5u
+* keeper
+xs4n sf clkn sa vss sg13_hv_nmos w=0.3u l=2u
+xs4p sf clk sa vdda sg13_hv_pmos w=0.3u l=2u
 * rst = request or sf: rises at once, falls on a rising edge of ref (lop at the top)
 xo1pa ro1 request vdda vdda sg13_hv_pmos w=4u l=0.5u
 xo1pb rstn sf ro1 vdda sg13_hv_pmos w=4u l=0.5u

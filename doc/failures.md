@@ -41,6 +41,8 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   see a low supply. Fix: a supply detector that holds the POR timer empty until VDDA is 2.2 to 2.4 V.
 - **Release flip-flop's slave flipped without a clock edge** at reltol 1e-4 and 100 ns steps. Cause: the
   simulator jumped to the latch's other stable state. Fix: feedback stages as strong as the forward path.
+  This was later replaced by weak keepers (see Chain, release edge); bias_op and startup at every
+  corner show no flip without a clock edge with the keepers.
 - **Start-up pull-up wasted 1.1 uA.** Fix: its gate goes to vcmp, 0.2 uA once the core runs.
 - **startup found no rst edge on the slow ramp.** Cause: rst stayed below half of the final VDDA while the
   supply ramped. Fix: rst is compared with half of the present VDDA.
@@ -99,3 +101,56 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   2.56 V while vcmd was still 20 mV below its final value, and C2 kept that common-mode error. Fix: 1 MOhm
   of rhigh in the detector's source raises its trip point by about 0.25 V; the couplers are then released
   near 2.9 V at ff_hot (1.2 mV) and 36 us after the ramp ends at ss_cold.
+- **'Timestep too small' at the release edge naming xchip.xbias.px1.** A tone deck with a 2% shorter
+  pilot period (19.608 us, SETTLE 1.75 periods in, tt) stopped there in a review of the chain; on the
+  present tree that deck completes, but SETTLE at 1.1 periods of the 20 us period stopped the same way at
+  40.0009 us. px1 is only node 1 of the matrix (reordering the instances moved the name to other nodes at
+  the same step), and the whole solution was NaN. Cause: in the release flip-flop, clk lags clkn by one
+  inverter, so the write gate and a clocked feedback gate of equal strength conduct together at every
+  edge. At the release edge, the only edge where the slave flips, it resolved by regeneration inside one
+  0.5 ns step, and the PSP iterates ran off (rst 38 V, sa 792 V, then NaN); ngspice retries from the
+  failed iterate, so every smaller step failed too. Fix: the feedback gates are keepers, 0.3u/2u (W/L
+  0.15 against the write gate's 2, about the same gate load on the clocks). In short transients up to
+  the release edge over 25 SETTLE phases and both periods at tt, failures went from 5 of 50 to 0 of 50
+  and the worst Newton iterate from 7.5e7 V to 36.7 V. A first try with 0.5u/4u keepers stopped the
+  startup bench at tt on the 1 ms ramp. `make release-phases` records the tone bench with SETTLE at four
+  other phases and the short period, at tt and ss_cold (doc/release_phases.md).
+
+## TIA benches with their real load
+
+- **Operating point lost with the TIA loaded by C1 and the post-amp** (tia_noise at ff_hot, tia_loop at
+  ff_cold and ss_hot: gmin stepping, source stepping and the transient operating point all failed).
+  Cause: vcm1 came from a replica follower closed through an ideal amplifier of gain 100, copied from the
+  post-amp bench, and that loop with the 1e30 H chokes on the coupled nodes left Newton nowhere to start. Fix: vcm1 from the bias
+  block's own replica (a diode-connected 22.9u/0.5u PMOS under vcmp with a 5 uA sink), which converges
+  at every corner.
+
+## TIA layout
+
+- **Latch-up spacing (LU.a)** in the first DRC run: with well taps only at the row ends, parts of the
+  40 um input row and of the tail device were more than 20 um from a tap. Fix: a tap at the centre of the
+  input row, which keeps the array symmetric, and taps on either side of the tail device.
+- **Vias too close (V1.a, V1.b, M1.b, M2.b)** where the tail device's drains and the input pair's sources
+  dropped onto one track 0.08 to 0.4 um apart. Fix: a stub shares its neighbour's via.
+- **The kit's via_stack PCell** stops with a TypeError when its via counts are strings, and its lone
+  single-via pads are below the minimum metal area. Fix: integer counts, and 0.39 um pads drawn by the
+  script for most vias.
+- **Notches on M1.b and M3.b** after the second floorplan: a 0.3 um gate riser under a via pad, and two
+  pads 0.46 um apart on a 0.3 um trunk. Fix: 0.4 um risers and trunks as wide as the pads.
+- **DM loop margin 59.2 deg extracted against 68.7 deg on the schematic** (tia_loop, ss_cold). Cause: the
+  first floorplan ran midn beside midp (13.4 fF), outp beside outn (15.6 fF) and cmgate beside midp only
+  (8.5 fF, a differential signal into the CM loop), on long trunks round the rows. Deleting the extracted
+  capacitors in scratch copies put 5 deg on the mid coupling and 4 deg on the outputs; a capacitor from
+  midn to outn, the Miller side, cost 0.56 deg/fF. Fix: a new floorplan with the second stage beside the
+  pair, midn and midp on single straight tracks with a shield between, the shunt resistors' heads on
+  those tracks, and the loads side by side with vdda between their drains: 67.3 deg at ss_cold, 67.3 at
+  ff_cold.
+- **Sense track beside cmgate** cost 1.1 deg of CM margin (the CMFB input beside its output). Fix: a vss
+  track between them. The longer sense net still costs 1 to 1.7 deg of CM margin at the cold corners
+  (69.4 deg worst, ff_cold).
+- **TIA loop measured through cancelled copies.** The loop bench broke each loop by cancelling the leaf's
+  resistor with a copy of the schematic's; on the extracted TIA, whose feedback resistors are four
+  stripes with their own capacitance, the copies no longer matched and the consistency check could not
+  see it (58.8 deg against 59.2 deg with real probes, ss_cold, first floorplan). Fix: measure/tia_loop.py
+  moves the feedback and filter resistors' ends onto probe nodes in whichever netlist is simulated, so
+  the loops are broken by series sources.
