@@ -1,8 +1,9 @@
 CONFIG := signoff/hokpilot.toml
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: chain test build signoff bench lodrv-skew clean
+.PHONY: chain test build layout-png signoff bench lodrv-skew crossings release-phases clean
 
 # the chain at typical: demodulated output against tone amplitude in each band
 chain:
@@ -13,9 +14,13 @@ chain:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# nothing to compile yet
+# the TIA's GDS from its layout script (klayout.db)
 build:
-	@true
+	$(PYTHON_EXE) layout/tia.py
+
+# the layout picture in doc/
+layout-png: build
+	$(PYTHON_EXE) layout/tia_png.py build/gds/tia.gds doc/tia_layout.png
 
 signoff:
 	signoff run $(CONFIG)
@@ -29,6 +34,15 @@ bench:
 # LO driver at the skewed MOS corners, outside CI
 lodrv-skew:
 	$(PYTHON) scripts/skew.py lodrv duty_pct overlap_ns both_low_ns ilo_ua
+
+# each leaf's shortest benches at the corner crossings, outside CI; writes doc/crossings.md
+crossings:
+	$(PYTHON) scripts/crossings.py corners/crossings.toml
+
+# tone bench with SETTLE at other phases and a 2% short pilot period, tt and ss_cold,
+# outside CI; writes doc/release_phases.md
+release-phases: build
+	$(PYTHON) scripts/phases.py
 
 clean:
 	rm -rf build

@@ -4,6 +4,9 @@ tia loop gains, DM and CM, Tian's method at series probes
 .include netlist/postamp.sp
 .include bench/tia_load.inc
 .option method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9
+* With the extracted TIA, gmin and source stepping find no operating point at ss, -40 C with fast
+* resistors, though a power-up transient settles there; a start near the TIA's levels does.
+.nodeset v(outp)=1.035 v(outn)=0.965 v(iin)=0.965 v(xt.dummy)=0.965
 vdd vdda 0 {vdd}
 
 * SURROUNDINGS

@@ -1,0 +1,226 @@
+"""usage: python3 scripts/crossings.py [CONFIG]
+
+Runs each leaf's shortest benches at the corner crossings of CONFIG (default corners/crossings.toml)
+through signoff sim and writes doc/crossings.md; exits 1 if any run failed or missed a row.
+"""
+import concurrent.futures
+import glob
+import os
+import re
+import signal
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "corners/crossings.toml"
+DOCUMENT = "doc/crossings.md"
+TIMEOUT_S = 3600
+PARALLEL = 2
+
+# CORNERS
+PASSIVES = ["ss_cold_fastrc", "ff_hot_3v0_slowrc"]
+SKEWED = ["sf_hot_3v0", "sf_cold_3v6", "fs_hot_3v0", "fs_cold_3v6"]
+
+# LEAVES AND BENCHES
+# block, bench, swept parameter and its values, corners, figures for the table
+CASES = [
+    ("bias", "bias_op", None, [None], PASSIVES + SKEWED,
+     ["vcmt_v", "vcm1_v", "vcmp_v", "vcmd_v", "ibias_ua", "vcmp_shift_mv", "vcmd_shift_mv", "release_ns"]),
+    ("bias", "startup", "ramp_us", [1, 1000], PASSIVES + SKEWED, ["t_settle_us", "iref_ua", "por_us"]),
+    ("postamp", "pa_loop", "gain", [15, 25, 35], PASSIVES + SKEWED,
+     ["gain_err_db", "dm_pm_deg", "cm_pm_deg", "f_high_khz", "out_cm_err_mv", "idd_ua"]),
+    ("lodrv", "lodrv", None, [None], PASSIVES + SKEWED, ["duty_pct", "overlap_ns", "both_low_ns", "ilo_ua"]),
+    ("gilbert", "gilbert_op", None, [None], PASSIVES,
+     ["out_39_mv", "gain", "lin_err_pct", "tail_margin_mv", "in_ratio", "ivdda_ua"]),
+    ("accouple", "coupler", None, [None], PASSIVES, ["c1_gain", "c2_gain", "c1_hp_hz", "c2_hp_hz"]),
+    # the TIA benches change most often: run them last
+    ("tia", "tia_loop", None, [None], PASSIVES, ["dm_pm_deg", "cm_pm_deg", "dm_fc_mhz", "cm_fc_mhz"]),
+    ("tia", "tia_noise", None, [None], PASSIVES, ["in_pa", "zt_kohm"]),
+]
+
+
+def runs(cases=CASES):
+    for block, bench, parameter, values, corners, figures in cases:
+        for corner in corners:
+            for value in values:
+                yield {"block": block, "bench": bench, "corner": corner, "parameter": parameter,
+                       "value": value, "figures": figures}
+
+
+def folder(run):
+    name = run["corner"] if run["parameter"] is None else f"{run['corner']}-{run['parameter']}{run['value']}"
+    return os.path.join("build", "signoff", "crossings", run["bench"], name)
+
+
+def command(config, run):
+    line = ["signoff", "sim", config, run["bench"], "--corner", run["corner"], "-j", "1", "--out", folder(run)]
+    if run["parameter"] is not None:
+        line += ["--at", f"{run['parameter']}={run['value']}"]
+    return line
+
+
+def parse(text, bench, corner):
+    """Figures from the line 'BENCH CORNER [at]: a=1, b=2' and each 'row NAME, STATUS: detail'."""
+    figures = {}
+    rows = {}
+    for line in text.splitlines():
+        match = re.match(rf"^{re.escape(bench)} {re.escape(corner)}(?: [^:]*)?: (.*)$", line)
+        if match:
+            for item in match.group(1).split(", "):
+                name, equals, value = item.partition("=")
+                if not equals:
+                    continue
+                try:
+                    float(value)
+                except ValueError:
+                    continue
+                figures[name.strip()] = value.strip()
+            continue
+        match = re.match(r"^row (\S+), ([^:]+): (.*)$", line)
+        if match:
+            rows[match.group(1)] = (match.group(2).strip(), match.group(3).strip())
+    return figures, rows
+
+
+def judge(run, returncode, text):
+    """Table cells for one run: figures and verdict; a run with no figure or a missed row fails."""
+    figures, rows = parse(text, run["bench"], run["corner"])
+    shown = [f"{name} {figures[name]}" for name in run["figures"] if name in figures]
+    missing = [name for name in run["figures"] if name not in figures]
+    problems = []
+    if returncode is None:
+        problems.append(f"timed out after {TIMEOUT_S} s")
+    elif returncode != 0:
+        problems.append(f"signoff sim exit {returncode}")
+    if not figures:
+        problems.append("no figures printed")
+    elif missing:
+        problems.append("not printed: " + " ".join(missing))
+    if not rows:
+        problems.append("no row judged")
+    for name, (status, detail) in rows.items():
+        if not status.startswith("met"):
+            problems.append(f"row {name} {status}: {detail}")
+    if problems:
+        # signoff's messages name some files by absolute path
+        reason = "; ".join(problems).replace(ROOT + os.sep, "").replace("|", "/")
+        return "; ".join(shown), "FAILED: " + reason, False
+    statuses = sorted(set(status for status, _ in rows.values()))
+    return "; ".join(shown), " and ".join(statuses) + " (" + ", ".join(rows) + ")", True
+
+
+def descendants(pid):
+    children = {}
+    for entry in os.listdir("/proc"):
+        if entry.isdigit():
+            try:
+                with open(f"/proc/{entry}/stat") as handle:
+                    parent = int(handle.read().rsplit(")", 1)[1].split()[1])
+            except (OSError, IndexError, ValueError):
+                continue
+            children.setdefault(parent, []).append(int(entry))
+    found = []
+    stack = [pid]
+    while stack:
+        for child in children.get(stack.pop(), []):
+            found.append(child)
+            stack.append(child)
+    return found
+
+
+def netlist(run):
+    """How the run's cells file says the block came in: schematic, extracted, or '-' with no file."""
+    pattern = os.path.join(ROOT, folder(run), "spec", run["bench"], "*", "cells.spice")
+    for path in glob.glob(pattern):
+        with open(path) as handle:
+            for line in handle:
+                match = re.match(rf"^\* {re.escape(run['block'])}(, (extracted.*))?$", line.strip())
+                if match:
+                    return match.group(2) or "schematic"
+    return "-"
+
+
+def execute(config, run):
+    process = subprocess.Popen(command(config, run), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               text=True)
+    try:
+        text, _ = process.communicate(timeout=TIMEOUT_S)
+        returncode = process.returncode
+    except subprocess.TimeoutExpired:
+        # signoff starts each ngspice in a session of its own: end them by id, then signoff
+        for pid in descendants(process.pid):
+            try:
+                os.kill(pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+        process.kill()
+        text, _ = process.communicate()
+        returncode = None
+    os.makedirs(os.path.join(ROOT, folder(run)), exist_ok=True)
+    with open(os.path.join(ROOT, folder(run), "crossings.log"), "w") as handle:
+        handle.write(text)
+    return (netlist(run),) + judge(run, returncode, text)
+
+
+def document(config, table):
+    lines = [
+        "# Corner crossings",
+        "",
+        "The sign-off corners move transistors, resistors and capacitors together. Here we run each leaf's",
+        "shortest benches once at the crossings that the specification's ranges allow, outside CI: slow",
+        "transistors cold at 3.0 V with fast resistors and capacitors (ss_cold_fastrc), fast transistors hot",
+        "at 3.0 V with slow ones (ff_hot_3v0_slowrc), and for the blocks with ratioed logic or latches (bias,",
+        "the post-amp's gain decode, lodrv) the skewed MOS corners mos_sf and mos_fs at 3.0 V 85 C and at",
+        "3.6 V -40 C with typical resistors and capacitors. The corners are in corners/crossings.toml, which",
+        "includes the sign-off configuration, so every bench and row is the sign-off's own. The LO driver's",
+        "other skewed cases (3.6 V at 85 C, 3.0 V at -40 C) are run by `make lodrv-skew`.",
+        "",
+        "Every figure comes from `signoff sim`, one bench at one corner. The block netlist column is what the",
+        "run's own cells file says of the block: its schematic, or its extracted layout and the extractor.",
+        "The other leaves in a bench are as the sign-off configuration has them. A run that failed, printed",
+        "no figure or missed a row is marked FAILED. Each run's deck and log are under",
+        "build/signoff/crossings/BENCH/.",
+        "",
+        "The table was made by",
+        "",
+        f"    make crossings    # python3 scripts/crossings.py {config}",
+        "",
+        "| block | bench | corner | at | block netlist | figures | verdict |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for run, source, shown, verdict in table:
+        at = "" if run["parameter"] is None else f"{run['parameter']}={run['value']}"
+        lines.append(f"| {run['block']} | {run['bench']} | {run['corner']} | {at} | {source} | {shown} | {verdict} |")
+    failed = sum(1 for *_, verdict in table if verdict.startswith("FAILED"))
+    lines += ["", f"{len(table)} runs, {failed} failed.", ""]
+    return "\n".join(lines)
+
+
+def main(argv):
+    if len(argv) > 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    config = argv[1] if len(argv) == 2 else CONFIG
+    if not os.path.isfile(os.path.join(ROOT, config)):
+        print(f"crossings: {config} is missing", file=sys.stderr)
+        return 1
+    planned = list(runs())
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = [pool.submit(execute, config, run) for run in planned]
+        table = []
+        for run, future in zip(planned, futures):
+            source, shown, verdict, passed = future.result()
+            table.append((run, source, shown, verdict))
+            at = "" if run["parameter"] is None else f" {run['parameter']}={run['value']}"
+            print(f"{run['bench']} {run['corner']}{at}: {verdict}", flush=True)
+    with open(os.path.join(ROOT, DOCUMENT), "w") as handle:
+        handle.write(document(config, table))
+    failed = [row for row in table if row[3].startswith("FAILED")]
+    if failed:
+        print(f"crossings: {len(failed)} of {len(table)} runs failed, see {DOCUMENT}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,62 @@
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import crossings
+
+RUN = {"block": "lodrv", "bench": "lodrv", "corner": "sf_hot_3v0", "parameter": None, "value": None,
+       "figures": ["duty_pct", "overlap_ns"]}
+MET = """lodrv sf_hot_3v0: tlr1=4.0002e-05, duty_pct=50.006, overlap_ns=1.1, both_low_ns=0
+row lo_overlap, met on the schematic: 1.1 ns (at least 0.2) at sf_hot_3v0
+row lo_duty, met on the schematic: 50.0062 % (at least 45, at most 55) at sf_hot_3v0
+Not a sign-off. Schematic of lodrv, gilbert; runs in build/signoff/crossings.sim.lodrv/spec
+"""
+
+
+def test_met_run_reads_figures_and_rows():
+    shown, verdict, passed = crossings.judge(RUN, 0, MET)
+    assert passed
+    assert shown == "duty_pct 50.006; overlap_ns 1.1"
+    assert verdict == "met on the schematic (lo_overlap, lo_duty)"
+
+
+def test_swept_run_reads_its_line():
+    run = dict(RUN, bench="pa_loop", corner="fs_cold_3v6", parameter="gain", value=35, figures=["dm_pm_deg"])
+    text = "pa_loop fs_cold_3v6 gain=35.0: dm_pm_deg=90.1, cm_pm_deg=67.87\nrow pa_pm, met on the schematic: 90.1 deg\n"
+    figures, rows = crossings.parse(text, "pa_loop", "fs_cold_3v6")
+    assert figures == {"dm_pm_deg": "90.1", "cm_pm_deg": "67.87"}
+    assert crossings.judge(run, 0, text)[2]
+
+
+def test_missed_row_fails():
+    text = MET.replace("row lo_overlap, met on the schematic", "row lo_overlap, missed on the schematic")
+    shown, verdict, passed = crossings.judge(RUN, 0, text)
+    assert not passed and verdict.startswith("FAILED") and "lo_overlap missed" in verdict
+
+
+def test_empty_or_garbled_output_fails():
+    for text in ["", "lodrv sf_hot_3v0: duty_pct=fifty, overlap_ns=\n", "Segmentation fault\n"]:
+        shown, verdict, passed = crossings.judge(RUN, 1, text)
+        assert not passed and verdict.startswith("FAILED")
+
+
+def test_exit_code_or_time_out_fails_despite_figures():
+    assert not crossings.judge(RUN, 1, MET)[2]
+    assert "timed out" in crossings.judge(RUN, None, MET)[1]
+
+
+def test_missing_table_figure_fails():
+    text = MET.replace("overlap_ns=1.1, ", "")
+    shown, verdict, passed = crossings.judge(RUN, 0, text)
+    assert not passed and "not printed: overlap_ns" in verdict
+
+
+def test_another_corner_is_not_read():
+    assert crossings.parse(MET, "lodrv", "sf_hot")[0] == {}
+
+
+def test_failure_names_files_relative_to_the_project():
+    text = f"row tia_pm, not measured: see {crossings.ROOT}/build/x/run.log | y\n"
+    verdict = crossings.judge(RUN, 1, text)[1]
+    assert crossings.ROOT not in verdict and "build/x/run.log" in verdict and "|" not in verdict
