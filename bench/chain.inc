@@ -36,6 +36,9 @@ rset setd SETTLE 1k
 * LATCHES
 * REF is low at t = 0: the LO driver and the release flip-flop's slave start in their low states.
 .nodeset v(xchip.lop)=0 v(xchip.lon)={vdd} v(xchip.xbias.sa)=0 v(xchip.xbias.q)={vdd}
+* With the extracted TIA, gmin and source stepping found no operating point at ss_cold with VDDA at
+* 3.6 V (bench supply); a start near the TIA's levels converges.
+.nodeset v(IIN)=0.965 v(xchip.xtia.dummy)=0.965 v(xchip.tp)=1.035 v(xchip.tn)=0.965
 
 * LOADS
 coutp OUTP 0 10p

@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut, by reading only. Each case below is a fault
+The plan was reviewed twice before and during the first cut, by reading only, and the landed chain
+once more before its corners were closed (T1, T2). Each case below is a fault
 that was worked through the plan with numbers and held. The fix went into the plan or the circuit, and the
 test or run named keeps it covered. Results of those runs are in the project notes titled Design review coverage.
 
@@ -74,3 +75,20 @@ test or run named keeps it covered. Results of those runs are in the project not
      - high
      - vcmp is made from the reference and kit devices, not from VDDA.
      - Row vcmp_supply (bias_op, every corner); row supply_step (VDDA stepped in the chain, cold corners).
+   * - T1
+     - The TIA benches loaded the TIA with a 2.8 pF stand-in into 100 fF, so its noise and loop margins
+       were judged without the coupler's pseudo-resistors, the post-amp followers' gates and the wiring
+       that the chain puts on its outputs.
+     - medium
+     - The benches load the TIA with its real next stage (bench/tia_load.inc): C1 as the accouple leaf
+       into the post-amp at 35 dB, with the top's wire estimates and vcm1 from the bias block's replica.
+     - Rows noise, tia_pm and tia_cm_pm (tia_noise and tia_loop, every corner, extracted TIA).
+   * - T2
+     - A tone deck with a 2% shorter pilot period stopped on 'timestep too small' at the release edge.
+       The release flip-flop's write gate and its equally strong clocked feedback conduct together while
+       clk lags clkn, so the slave flipped by regeneration inside one step and the Newton iterates ran
+       off to NaN.
+     - medium
+     - Weak keepers (0.3u/2u) in the flip-flop's feedback.
+     - ``make release-phases`` (tone bench with SETTLE at 1.1, 1.35, 1.6 and 1.9 periods and the short
+       period, tt and ss_cold, doc/release_phases.md); rows release_peak and tone every corner.

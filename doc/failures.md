@@ -125,6 +125,13 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   block's own replica (a diode-connected 22.9u/0.5u PMOS under vcmp with a 5 uA sink), which converges
   at every corner.
 
+- **No operating point with the extracted TIA** in the TIA loop bench at ss, -40 C with fast resistors
+  and capacitors (a corner crossing), and in the supply bench at ss_cold with VDDA at 3.6 V, where
+  ngspice fell back to a transient operating point. Gmin and source stepping failed, though a power-up
+  transient settles there (68.28 mV differential, 1.0034 V common mode). Fix: a .nodeset near the TIA's
+  levels on its inputs and outputs in bench/tia_loop.sp and bench/chain.inc; the figures at the other
+  corners are unchanged (supply at ss_cold 0.3498% with and 0.3516% without, tone at tt 82.243 mV).
+
 ## TIA layout
 
 - **Latch-up spacing (LU.a)** in the first DRC run: with well taps only at the row ends, parts of the
