@@ -4,7 +4,8 @@ hokpilot is a pilot-tone receiver for an optical transceiver, on IHP SG13G2 with
 rhigh resistors and cap_cmim. It takes the current of a monitor photodiode (1 uA DC, 4 pF) and gives a DC
 voltage proportional to the amplitude of its 50 kHz dither tone, linear from 2 to 200 nA peak-to-peak in
 three gain bands, from one 3.0 to 3.6 V supply and -40 to 85 C. Every block is a hand-written SPICE
-subcircuit; this release is the whole chain as first-cut transistors, with no layout yet.
+subcircuit. In this release the TIA with its feedback network is drawn (layout/tia.py) and its extracted
+netlist stands in the chain; the other blocks are schematics with estimated wire loads.
 
 ```
  IIN ─┬──────┐ tp  ┌────────┐ ap  ┌──────────────────┐ pp  ┌────────┐ dp  ┌─────────┐ OUTP
@@ -20,54 +21,65 @@ subcircuit; this release is the whole chain as first-cut transistors, with no la
 ## Results
 
 From `signoff run signoff/hokpilot.toml` in `.ci/run` on a clean clone (the configuration's spec table,
-verdict SIGNOFF OPEN with only the model row open). Every figure is simulated on the schematic with
-estimated wire loads, at the five corners of the specification (tt 3.3 V 27 C; ss 3.0 V
-85 C and -40 C; ff 3.6 V 85 C and -40 C) and 10 fixed-seed mismatch samples at tt. No figure comes from an
-extracted layout or from a model yet.
+verdict SIGNOFF OPEN with only the model row open), at the five corners of the specification (tt 3.3 V
+27 C; ss 3.0 V 85 C and -40 C; ff 3.6 V 85 C and -40 C) and 10 fixed-seed mismatch samples at tt. The
+column "simulated" says what each figure comes from: the TIA's extracted layout (capacitance only) alone,
+the whole chain with the extracted TIA and the other blocks as schematics, or a block's schematic. No
+figure comes from a model yet. signoff's own table says "met on the schematic" for every row, the
+extracted TIA's too; its run folders show the TIA as "extracted by Magic".
 
-| row | limit | worst | unit | at | status |
-|---|---|---|---|---|---|
-| Power from VDDA, pilot running, no tone (transistors) | at most 1.8 | 1.3335 | mW | tt | met on the schematic |
-| Input-referred current noise at 50 kHz, photodiode shot noise excluded (TIA, .noise) | at most 1.5 | 0.78443 | pA/rtHz | ff_hot | met on the schematic |
-| TIA differential loop phase margin, 4 pF at each input | at least 55 | 67.71 | deg | ff_cold | met on the schematic |
-| TIA common-mode loop phase margin, 4 pF at each input | at least 55 | 71.4 | deg | ff_cold | met on the schematic |
-| Post-amplifier differential loop phase margin, each gain | at least 55 | 67.96 | deg | ff_hot gain=15 | met on the schematic |
-| Post-amplifier common-mode loop phase margin, each gain | at least 55 | 66.1 | deg | ff_cold gain=15 | met on the schematic |
-| Chain lower -3 dB edge, photocurrent to demodulator input, each gain | at most 5 | 0.0033106 | kHz | ff_hot gain=15 | met on the schematic |
-| Chain upper -3 dB edge, photocurrent to demodulator input, each gain | at least 150 | 271.46 | kHz | ss_hot gain=35 | met on the schematic |
-| THD at the demodulator input, tone at the top of the gain band | at most -50 | -93.54 | dBc | ss_cold gain=15 | met on the schematic |
-| Demodulated output from its best-fit line, % of reading, band ends and middle | at most 2 | 0.139 | % | ss_cold gain=35 | met on the schematic |
-| Model against transistors, demodulated output at 50 nA pp, 25 dB | at most 3 | - | % | - | not measured |
-| SNR at 0.2 nA pp, 10 Hz output bandwidth, shot noise included (model from .noise) | at least 20 | - | dB | - | not measured (stretch) |
-| Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted (typical) | at least 40, at most 160 | 83.028 | mV | tt | met on the schematic |
-| Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted | at least 40, at most 160 | 74.721 | mV | ff_cold | met on the schematic |
-| Reference settled within 5% after the supply ramp ends, fast and slow ramps | at most 100 | 0.867 | us | ss_hot ramp_us=1 | met on the schematic |
-| Reference current after start-up, away from the zero-current state | at least 2 | 7.7702 | uA | ss_cold ramp_us=1 | met on the schematic |
-| Linearity at 35 dB over 10 mismatch samples | at most 2 | 0.0912 | % | tt gain=35 sample 8 | met on the schematic |
-| THD at 35 dB band top over 10 mismatch samples | at most -50 | -77 | dBc | tt gain=35 sample 10 | met on the schematic |
-| Post-amp gain at 50 kHz, follower input to output, less 15, 25 or 35 dB (review R1) | at least -1, at most 1 | -0.17842 | dB | ff_hot gain=35 | met on the schematic |
-| C1 transfer at 50 kHz into the post-amp input (review R6) | at least 0.95 | 0.96906 |  | ff_hot | met on the schematic |
-| C2 transfer at 50 kHz into the Gilbert input (review R6) | at least 0.95 | 0.96315 |  | ff_cold | met on the schematic |
-| Gilbert tail sinks, worst Vds - Vdsat over the run (review R3) | at least 100 | 259.48 | mV | ss_hot | met on the schematic |
-| LO crossing: both quad gate lines high, shorter of the two crossings (review R5) | at least 0.2 | 0.57 | ns | ff_cold | met on the schematic |
-| LO duty cycle (review R5) | at least 45, at most 55 | 50.007 | % | ss_hot | met on the schematic |
-| Post-amp output CM reference moved by a VDDA drop from 3.6 to 3.0 V | at least -10, at most 10 | -1.318 | mV | ff_hot | met on the schematic |
-| Input-referred noise at 50 kHz to the Gilbert input, 35 dB, photodiode shot noise excluded (review R8) | at most 1.5 | 0.94304 | pA/rtHz | ff_hot | met on the schematic |
-| Output shift when SETTLE falls at a tone peak, 200 nA pp at 15 dB, % of reading | at most 0.5 | 0.000315 | % | ff_hot | met on the schematic |
-| Output shift when VDDA falls from 3.6 to 3.0 V after settling, 50 nA pp at 25 dB, % of reading | at most 2 | 0.34975 | % | ss_cold | met on the schematic |
-| POR releases the couplers at least 40 us before they are checked (review R4) | at least 40 | 83.654 | us | ss_cold ramp_us=1 | met on the schematic |
-| Coupled nodes against their references after the POR releases them (review R4) | at most 20 | 1.24 | mV | ff_hot ramp_us=1000 | met on the schematic |
-| Tone output after power-up with SETTLE held low, 50 nA pp at 25 dB (review R4) | at least 40, at most 160 | 75.113 | mV | ff_hot ramp_us=1000 | met on the schematic |
+| row | limit | worst | unit | at | simulated | status |
+|---|---|---|---|---|---|---|
+| Power from VDDA, pilot running, no tone (transistors) | at most 1.8 | 1.3335 | mW | tt | chain, TIA extracted | met |
+| Input-referred current noise at 50 kHz, photodiode shot noise excluded (TIA, .noise) | at most 1.5 | 0.78848 | pA/rtHz | ff_hot | TIA extracted | met |
+| TIA differential loop phase margin, 4 pF at each input | at least 55 | 67.27 | deg | ss_cold | TIA extracted | met |
+| TIA common-mode loop phase margin, 4 pF at each input | at least 55 | 69.42 | deg | ff_cold | TIA extracted | met |
+| Post-amplifier differential loop phase margin, each gain | at least 55 | 67.96 | deg | ff_hot gain=15 | schematic | met |
+| Post-amplifier common-mode loop phase margin, each gain | at least 55 | 66.1 | deg | ff_cold gain=15 | schematic | met |
+| Chain lower -3 dB edge, photocurrent to demodulator input, each gain | at most 5 | 0.003311 | kHz | ff_hot gain=15 | chain, TIA extracted | met |
+| Chain upper -3 dB edge, photocurrent to demodulator input, each gain | at least 150 | 272.57 | kHz | ss_hot gain=35 | chain, TIA extracted | met |
+| THD at the demodulator input, tone at the top of the gain band | at most -50 | -93.48 | dBc | ss_cold gain=15 | chain, TIA extracted | met |
+| Demodulated output from its best-fit line, % of reading, band ends and middle | at most 2 | 0.1365 | % | ss_cold gain=35 | chain, TIA extracted | met |
+| Model against transistors, demodulated output at 50 nA pp, 25 dB | at most 3 | - | % | - | - | not measured |
+| SNR at 0.2 nA pp, 10 Hz output bandwidth, shot noise included (model from .noise) | at least 20 | - | dB | - | - | not measured (stretch) |
+| Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted (typical) | at least 40, at most 160 | 82.243 | mV | tt | chain, TIA extracted | met |
+| Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted | at least 40, at most 160 | 74.051 | mV | ff_cold | chain, TIA extracted | met |
+| Reference settled within 5% after the supply ramp ends, fast and slow ramps | at most 100 | 0.907 | us | ss_hot ramp_us=1 | schematic | met |
+| Reference current after start-up, away from the zero-current state | at least 2 | 7.7702 | uA | ss_cold ramp_us=1 | schematic | met |
+| Linearity at 35 dB over 10 mismatch samples | at most 2 | 0.0927 | % | tt gain=35 sample 6 | chain, TIA extracted | met |
+| THD at 35 dB band top over 10 mismatch samples | at most -50 | -78.38 | dBc | tt gain=35 sample 3 | chain, TIA extracted | met |
+| Post-amp gain at 50 kHz, follower input to output, less 15, 25 or 35 dB (review R1) | at least -1, at most 1 | -0.17842 | dB | ff_hot gain=35 | schematic | met |
+| C1 transfer at 50 kHz into the post-amp input (review R6) | at least 0.95 | 0.96906 |  | ff_hot | schematic | met |
+| C2 transfer at 50 kHz into the Gilbert input (review R6) | at least 0.95 | 0.96315 |  | ff_cold | schematic | met |
+| Gilbert tail sinks, worst Vds - Vdsat over the run (review R3) | at least 100 | 259.48 | mV | ss_hot | schematic | met |
+| LO crossing: both quad gate lines high, shorter of the two crossings (review R5) | at least 0.2 | 0.57 | ns | ff_cold | schematic | met |
+| LO duty cycle (review R5) | at least 45, at most 55 | 50.007 | % | ss_hot | schematic | met |
+| Post-amp output CM reference moved by a VDDA drop from 3.6 to 3.0 V | at least -10, at most 10 | -1.318 | mV | ff_hot | schematic | met |
+| Input-referred noise at 50 kHz to the Gilbert input, 35 dB, photodiode shot noise excluded (review R8) | at most 1.5 | 0.94898 | pA/rtHz | ff_hot | chain, TIA extracted | met |
+| Output shift when SETTLE falls at a tone peak, 200 nA pp at 15 dB, % of reading | at most 0.5 | 0.00030738 | % | ff_hot | chain, TIA extracted | met |
+| Output shift when VDDA falls from 3.6 to 3.0 V after settling, 50 nA pp at 25 dB, % of reading | at most 2 | 0.35161 | % | ss_cold | chain, TIA extracted | met |
+| POR releases the couplers at least 40 us before they are checked (review R4) | at least 40 | 79.998 | us | ss_cold ramp_us=1 | chain, TIA extracted | met |
+| Coupled nodes against their references after the POR releases them (review R4) | at most 20 | 1.222 | mV | ff_hot ramp_us=1000 | chain, TIA extracted | met |
+| Tone output after power-up with SETTLE held low, 50 nA pp at 25 dB (review R4) | at least 40, at most 160 | 74.409 | mV | ff_hot ramp_us=1000 | chain, TIA extracted | met |
+
+The drawn TIA's own sign-off, `signoff run signoff/tia.toml`, ends SIGNOFF PASS: zero DRC errors, an LVS
+match (30 devices, 7 ports), 912 fF of extracted wiring, the noise row on the extracted TIA at every
+corner (0.788 pA/rtHz worst, ff_hot) and its layout fault caught. doc/design.md holds the chain's levels,
+bands and error budget; doc/crossings.md and doc/release_phases.md hold the runs outside CI.
 
 ## Commands
 
-    make chain    # the chain at typical: tone row, then output against tone amplitude in each band
-    make test     # the project's tests (measurement code, netlist rules)
+    make build chain    # the TIA's GDS, then the chain at typical: tone row, output against amplitude
+    make test           # the project's tests (measurement code, netlist rules)
 
-`make chain` runs the tone bench and the lin bench at 15, 25 and 35 dB through `signoff sim` and prints the
-demodulated output, less the zero-tone output, against the tone amplitude. `make signoff` runs the whole
-sign-off, and `make bench BENCH=tia_loop CORNER=ss_cold` one bench at one corner. `make lodrv-skew` runs
-the LO driver at the kit's skewed MOS corners, outside CI.
+`make build` draws the TIA into build/gds/tia.gds with `$PYTHON_EXE layout/tia.py` (every bench that holds
+the TIA simulates its extraction, so the chain needs it). `make chain` runs the tone bench and the lin bench
+at 15, 25 and 35 dB through `signoff sim` and prints the demodulated output, less the zero-tone output,
+against the tone amplitude. `make signoff` runs the whole sign-off, and `make bench BENCH=tia_loop
+CORNER=ss_cold` one bench at one corner. Outside CI, `make crossings` runs each block's shortest benches at
+the corner crossings (doc/crossings.md), `make release-phases` the tone bench with SETTLE falling at other
+phases (doc/release_phases.md), `make lodrv-skew` the LO driver at the kit's skewed MOS corners, and
+`make layout-png` remakes doc/tia_layout.png.
 
 ## Tools
 
@@ -76,6 +88,9 @@ the LO driver at the kit's skewed MOS corners, outside CI.
   that every failure stands in signoff/pending, which CI prints.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (signoff loads the kit's models for each corner).
 - Python 3 with numpy and pytest (requirements.txt); `.ci/run` installs them in a virtual environment.
+- KLayout's Python module (klayout.db) with the kit's PCell library, run as `$PYTHON_EXE`; where the
+  machine's `$PYTHON_EXE` lacks it, `.ci/run` installs the klayout wheel and psutil in the virtual
+  environment. signoff runs KLayout's DRC deck of the kit and Magic with netgen for LVS and extraction.
 
 `.ci/run` is the CI: it installs what it uses, runs `signoff run` on each configuration in signoff/, prints
 signoff/pending and runs `make test`.
@@ -97,22 +112,28 @@ about 100 us, whatever SETTLE does.
 
 ## Run times
 
-One chain transient of 34 periods (bench lin at 35 dB, ss_cold) takes 59 s on one thread
-(`signoff sim signoff/hokpilot.toml lin --corner ss_cold --at gain=35 --samples 0`). CI as a whole took 456 s (7.6 minutes) on a clean clone with an empty HOME, all sign-off runs included (`.ci/run`, 8 cores).
+One chain transient of 34 periods (bench lin at 35 dB, ss_cold) takes 155 s on one thread with the
+extracted TIA, against 67 s with the TIA's schematic (`signoff sim signoff/hokpilot.toml lin --corner
+ss_cold --at gain=35 --samples 0`, and the same with `--schematic`, on an idle machine). The extraction's
+448 coupling capacitors cost the difference (doc/failures.md); the plan's 120 s a transient is not met.
+CI as a whole took CITIME on a clean clone with an empty HOME, all sign-off runs included (`.ci/run`,
+8 cores).
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | netlist/ | one leaf a file (tia, accouple, postamp, gilbert, lodrv, bias) and the top, hokpilot.sp, with wire loads |
+| layout/ | the TIA's layout script (klayout.db) and the script that draws its picture |
 | bench/ | ngspice decks, one per figure group; chain.inc holds the photodiode, pins and loads around the top |
-| measure/ | Python measurement code run after decks (loop gain, linearity and THD, settling) |
+| measure/ | Python measurement code run after decks (loop gain, linearity and THD, settling) and the TIA loop bench's command |
 | tests/ | pytest tests; tests/cases holds own inputs, tests/faults the planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review record and its coverage, design failures |
-| scripts/ | runs at corners the sign-off command does not have |
+| signoff/ | the configurations (the chain, the drawn TIA), the locked limits and the pending list |
+| corners/ | the corner crossings, a configuration that CI does not run |
+| doc/ | design note with the error budget, design review record and its coverage, design failures, records of the runs outside CI, layout picture |
+| scripts/ | runs outside CI: corner crossings, SETTLE phases, skewed MOS corners |
 
 ## Not done yet
 
-The Python model of the chain, the snr bench, the TIA layout with its extraction, the layout and model
-faults and the datasheet are not built. They stand in signoff/pending, as does the model agreement row.
+The Python model of the chain, the snr bench, the model fault and the datasheet are not built. They stand
+in signoff/pending, as does the model agreement row. The other blocks are not drawn.

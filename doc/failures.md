@@ -132,6 +132,14 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   levels on its inputs and outputs in bench/tia_loop.sp and bench/chain.inc; the figures at the other
   corners are unchanged (supply at ss_cold 0.3498% with and 0.3516% without, tone at tt 82.243 mV).
 
+- **Chain transients 2.3 times slower with the extracted TIA** (lin at ss_cold, 35 dB: 155 s on one
+  thread against 67 s with the schematic TIA, the same 17,943 time points and 50,000 iterations). Cause:
+  the 448 coupling capacitors of the extraction; a scratch copy without them ran in 71 s. KLU ran that
+  lin deck in 66 s with readings equal within 15 ppm, but the tone deck at tt then lost its operating
+  point (a singular matrix at a resistor's internal node), so the chain decks keep ngspice's default
+  solver. The whole sign-off still fits CI's 30 minutes; the plan's 120 s for one chain transient is
+  not met.
+
 ## TIA layout
 
 - **Latch-up spacing (LU.a)** in the first DRC run: with well taps only at the row ends, parts of the

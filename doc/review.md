@@ -1,22 +1,24 @@
 # Design review coverage
 
-Each finding of the plan's review, and each case of the second review, is covered by a bench, a row or a
-test. The results below are from the schematic at tt, from `signoff run signoff/hokpilot.toml` unless a
-run is named; results at other corners are in the sign-off report and, where one is not met, in
+Each finding of the plan's review, and each case of the later reviews, is covered by a bench, a row or a
+test. The results below are at tt, from `signoff run signoff/hokpilot.toml` unless a run is named, with
+the TIA as its extracted layout wherever a bench holds it and the other blocks as schematics; results at other corners are in the sign-off report and, where one is not met, in
 signoff/pending.
 
 | id | finding | covered by | result at tt |
 |---|---|---|---|
-| R1 | follower gain left out of the gain budget | row pa_gain (pa_loop: follower input to post-amp output at 50 kHz, each gain); rows tone_tt and tone | gain less nominal: -0.0003, -0.003, -0.003 dB at 15, 25, 35 dB; tone 83.0 mV |
+| R1 | follower gain left out of the gain budget | row pa_gain (pa_loop: follower input to post-amp output at 50 kHz, each gain); rows tone_tt and tone | gain less nominal: -0.0003, -0.003, -0.003 dB at 15, 25, 35 dB; tone 82.2 mV |
 | R2 | second supply and 1.2 V logic | tests/test_netlists.py in `make test`: kit devices only in every leaf, top pins VDDA VSS IIN REF G1 G0 SETTLE OUTP OUTN | passes |
 | R3 | Gilbert tail out of headroom at ss_cold | row gilbert_tail (worst Vds - Vdsat of the sinks over a stepped transient, every corner); row lin at ss_cold | 315 mV at tt, 273 mV at ss_cold; lin 0.14% at ss_cold, every gain |
-| R4 | power-up without SETTLE | rows powerup_release, powerup_couple, powerup_tone (from zero, SETTLE low, 1 us and 1 ms ramps, at tt, ss_cold and ff_hot) | released 120 us and 320 us before the check (1 us and 1 ms ramps); coupled nodes within 0.38 and 0.55 mV; tone 83.0 mV |
+| R4 | power-up without SETTLE | rows powerup_release, powerup_couple, powerup_tone (from zero, SETTLE low, 1 us and 1 ms ramps, at tt, ss_cold and ff_hot) | released 129 us and 321 us before the check (1 us and 1 ms ramps); coupled nodes within 0.38 and 0.55 mV; tone 82.2 mV |
 | R5 | level shifters at skewed corners | rows lo_overlap and lo_duty (every corner); `make lodrv-skew` at mos_sf and mos_fs, 3.0 and 3.6 V, -40 and 85 C | overlap 0.84 ns, duty 50.005%; skewed corners: overlap 0.64 to 1.1 ns, duty 50.004 to 50.007%, never both low |
 | R6 | coupling caps too small for their node | rows coupler_c1 and coupler_c2 (transfer at 50 kHz into the real load, every corner) | C1 0.973, C2 0.968 |
-| R7 | chain transients do not fit CI | one lin transient timed at ss_cold; the CI time | 59 s on one thread (README) |
+| R7 | chain transients do not fit CI | one lin transient timed at ss_cold; the CI time | 155 s on one thread with the extracted TIA, 67 s with its schematic (README) |
 | R8 | post-amp noise over its budget | row chain_noise (.noise at 35 dB: TIA share, post-amp share and total at 50 kHz, every corner); snr stretch row not built yet | TIA 0.68, rest of the path 0.45, total 0.82 pA/rtHz (`signoff sim ... chain_noise --corner tt`) |
-| S1 | SETTLE released at a tone peak stores the peak on C1 | row release_peak (200 nA pp at 15 dB, tone on through SETTLE, SETTLE falling at a tone peak, against a clean release) | 0.0001% of reading; rst falls at the next rising LO edge |
+| S1 | SETTLE released at a tone peak stores the peak on C1 | row release_peak (200 nA pp at 15 dB, tone on through SETTLE, SETTLE falling at a tone peak, against a clean release) | 0% of reading at tt, 0.0003% worst (ff_hot); rst falls at the next rising LO edge |
 | S2 | a supply step shifts the Gilbert input CM through C2 | row vcmp_supply (bias_op: vcmp for VDDA 3.6 to 3.0 V, every corner); row supply_step (chain settled at 3.6 V, VDDA falls to 3.0 V, at ss_cold and ff_cold) | vcmp moves -0.90 mV; output shift 0.35% at ss_cold |
+| T1 | TIA benches loaded by a stand-in | rows noise, tia_pm, tia_cm_pm with the TIA loaded by C1 and the post-amp (bench/tia_load.inc), every corner, extracted TIA | noise 0.680 pA/rtHz; DM margin 70.1 deg, CM 72.4 deg (worst 67.3 deg DM at ss_cold, 69.4 deg CM at ff_cold) |
+| T2 | release edge stopped on 'timestep too small' with a 2% shorter period | `make release-phases` (doc/release_phases.md): SETTLE at 1.1, 1.35, 1.6, 1.9 periods and the short period, tt and ss_cold; rows release_peak and tone | all ten runs complete; 82.243 mV at tt and 90.058 mV at ss_cold at every phase |
 
 The review's hand checks (TIA loop, TIA noise at ff_hot, resistor flicker, post-amp bandwidth at 35 dB and
 loop at 15 dB, chain upper edge at ss_hot, THD at 39 mV) are covered by the locked rows tia_pm, noise,
