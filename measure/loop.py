@@ -46,13 +46,17 @@ def phase_margin(freq, gain):
     return min(crossings)
 
 
-def main(argv):
-    folder = run_folder(argv)
+def print_margins(folder):
+    """DM and CM margins and crossings from the loop gains a deck wrote in folder."""
     for mode in ("dm", "cm"):
         freq, gain = read_sweep(os.path.join(folder, f"loop_{mode}.txt"))
         margin, crossing = phase_margin(freq, gain)
         print(f"{mode}_pm_deg = {margin:.2f}")
         print(f"{mode}_fc_mhz = {crossing / 1e6:.4f}")
+
+
+def main(argv):
+    print_margins(run_folder(argv))
 
 
 if __name__ == "__main__":

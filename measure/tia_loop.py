@@ -3,7 +3,7 @@ import re
 import subprocess
 
 from common import MeasureError, command, run_folder
-from loop import phase_margin, read_sweep
+from loop import print_margins
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "bench", "tia_loop.sp")
@@ -87,11 +87,7 @@ def main(argv):
         handle.write(log)
     if result.returncode != 0 or FAILURE.search(log):
         raise MeasureError(f"ngspice failed; see {os.path.join(folder, 'tia_loop.log')}")
-    for mode in ("dm", "cm"):
-        freq, gain = read_sweep(os.path.join(folder, f"loop_{mode}.txt"))
-        margin, crossing = phase_margin(freq, gain)
-        print(f"{mode}_pm_deg = {margin:.2f}")
-        print(f"{mode}_fc_mhz = {crossing / 1e6:.4f}")
+    print_margins(folder)
 
 
 if __name__ == "__main__":
