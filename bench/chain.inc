@@ -19,6 +19,12 @@ bpd IIN 0 i = 1u + 0.5n * v(amp) * sin(2 * pi * tone_hz * time)
 vrefu refu 0 pulse(0 1 0 2n 2n {period / 2 - 2n} {period})
 bref refs 0 v = v(VDDA) * v(refu)
 rref refs REF 1k
+* ngspice 45's pulse source can drop the breakpoint at the end of a rising edge when the period's
+* start rounds to just below a whole period. The solver then steps 5 ns across the 2 ns edge and the
+* Newton iterates of the LO driver and the release flip-flop run off to NaN ('timestep too small' at
+* a rising REF edge). A copy delayed by the rise time, loaded by a resistor only, puts it back.
+vedge edge 0 pulse(0 1 2n 2n 2n {period / 2 - 2n} {period})
+redge edge 0 1k
 .param g1_high = {gain > 30 ? 1 : 0}
 .param g0_high = {gain > 20 && gain < 30 ? 1 : 0}
 bg1 g1s 0 v = g1_high * v(VDDA)

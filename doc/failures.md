@@ -116,6 +116,19 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   startup bench at tt on the 1 ms ramp. `make release-phases` records the tone bench with SETTLE at four
   other phases and the short period, at tt and ss_cold (doc/release_phases.md).
 
+- **'Timestep too small' at rising REF edges in the clean-clone sign-off** (lin at ff_cold, 35 dB, at
+  540 us; lin in mismatch sample 9 at tt at 620 us), after the extracted TIA and its operating-point
+  .nodeset changed the runs' paths. The last accepted point was the edge's start and the next attempt
+  was 5 ns long, a tenth of the deck's 50 ns maximum step, so the 2 ns edge was taken in one step and the
+  LO driver's and flip-flop's PSP iterates ran to NaN. Cause: ngspice 45's pulse source finds its place
+  in the period with floor(time / period); where the period's start rounds to just below a whole period
+  it schedules no breakpoint for the end of the rise. Later ngspice sources treat a point on a period's
+  first corner as that period's start. Fix: a second pulse source in bench/chain.inc, delayed by the
+  rise time and loaded by a resistor only, which sets that breakpoint; both failing decks then ran
+  (vin_top_mv 36.43 and 40.47, within 0.01% of the same decks with trtol=1). Newton still overshoots
+  to tens of volts at every REF edge (seen with a scratch wrapper of the kit's model libraries), so this
+  kind of failure can come back wherever an edge is crossed in one long step.
+
 ## TIA benches with their real load
 
 - **Operating point lost with the TIA loaded by C1 and the post-amp** (tia_noise at ff_hot, tia_loop at
