@@ -36,8 +36,10 @@ rset setd SETTLE 1k
 
 * SOLVER
 * cshunt puts 1 fF from every node to ground, a floor for the wiring inside the blocks. Without it
-* chain transients stopped on 'timestep too small' at LO edges now and then.
-.options method=gear cshunt=1e-15
+* chain transients stopped on 'timestep too small' at LO edges now and then. trtol=1 takes shorter
+* steps through the logic's edges, where the PSP models' Newton iterates overshoot to tens of volts:
+* in 120 mismatch samples of the first 100 us at tt, 5 runs stopped at the default and none with it.
+.options method=gear cshunt=1e-15 trtol=1
 
 * LATCHES
 * REF is low at t = 0: the LO driver and the release flip-flop's slave start in their low states.

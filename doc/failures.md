@@ -126,8 +126,13 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   first corner as that period's start. Fix: a second pulse source in bench/chain.inc, delayed by the
   rise time and loaded by a resistor only, which sets that breakpoint; both failing decks then ran
   (vin_top_mv 36.43 and 40.47, within 0.01% of the same decks with trtol=1). Newton still overshoots
-  to tens of volts at every REF edge (seen with a scratch wrapper of the kit's model libraries), so this
-  kind of failure can come back wherever an edge is crossed in one long step.
+  to tens of volts at every REF edge (seen with a scratch wrapper of the kit's model libraries), and the
+  next clean-clone run stopped the same way inside the first REF edge (0.71 ns, mismatch sample 1 at tt),
+  where the release flip-flop and its clock went to NaN within one 0.53 ns step. Fix: `trtol=1` in the
+  chain decks, so the steps through the logic's edges are shorter. The first 100 us of the lin deck at
+  tt, for 120 mismatch seeds (101 to 220), stopped in 5 runs at the default trtol and in none with
+  trtol=1 (reltol=1e-4 instead stopped 2 of the first 40); the worst Newton iterate in the ff_cold deck
+  fell from 95 V to 11.6 V. It costs about 25% more time per chain transient.
 
 ## TIA benches with their real load
 
