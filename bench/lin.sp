@@ -1,7 +1,7 @@
 hokpilot lin: zero, band bottom, log-middle and band top in one transient at {gain}
 
 .include bench/chain.inc
-.include bench/op_aid.inc
+.include bench/tran_aid.inc
 
 vdda VDDA 0 {vdd}
 .param top = {gain > 30 ? 20 : (gain > 20 ? 60 : 200)}

@@ -1,7 +1,7 @@
 hokpilot tone: zero, then 50 nA peak-to-peak at 25 dB
 
 .include bench/chain.inc
-.include bench/op_aid.inc
+.include bench/tran_aid.inc
 
 .param gain = 25
 vdda VDDA 0 {vdd}

@@ -1,0 +1,13 @@
+* operating-point aid for transients that start from one
+* The pseudo-resistors' middle nodes hang on about 1e-13 S, so Newton fails and ngspice falls back
+* to a transient operating point that leaves the POR timer empty. A switch from each middle node to
+* its reference is closed in the operating point and opens 0.1 ns into the run, with no current
+* through it. The AC decks use chokes instead (op_aid.inc); in a transient a 1e12 H choke's L/h
+* reaches 1e25 Ohm once a step is cut short, and Newton could then not converge on vcm1 (release
+* at tt, 260 us).
+vaid aid 0 pwl(0 1 0.1n 0)
+.model aidswitch sw vt=0.5 vh=0.1 ron=1meg roff=1e30
+saidc1p xchip.xc1.midp xchip.vcm1 aid 0 aidswitch
+saidc1n xchip.xc1.midn xchip.vcm1 aid 0 aidswitch
+saidc2p xchip.xc2.midp xchip.vcmd aid 0 aidswitch
+saidc2n xchip.xc2.midn xchip.vcmd aid 0 aidswitch

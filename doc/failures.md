@@ -133,6 +133,12 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   tt, for 120 mismatch seeds (101 to 220), stopped in 5 runs at the default trtol and in none with
   trtol=1 (reltol=1e-4 instead stopped 2 of the first 40); the worst Newton iterate in the ff_cold deck
   fell from 95 V to 11.6 V. It costs about 25% more time per chain transient.
+- **'Timestep too small' on vcm1 with trtol=1** (release at tt, 260.001 us, where a tone step meets a
+  REF edge), with no device iterate out of range. Cause: the 1e12 H chokes of the operating-point aid.
+  Once a step is cut short their L/h reaches 1e25 Ohm and the branch equations no longer converge; the
+  same deck without them ran. Fix: the transient decks pin the middle nodes through switches that are
+  closed in the operating point and open 0.1 ns into the run (bench/tran_aid.inc); the AC decks keep
+  the chokes. Release at tt then reads 0.0001% as before, tone at tt 82.243 mV.
 
 ## TIA benches with their real load
 
