@@ -38,7 +38,7 @@ extracted TIA's too; its run folders show the TIA as "extracted by Magic".
 | Post-amplifier common-mode loop phase margin, each gain | at least 55 | 66.1 | deg | ff_cold gain=15 | schematic | met |
 | Chain lower -3 dB edge, photocurrent to demodulator input, each gain | at most 5 | 0.003311 | kHz | ff_hot gain=15 | chain, TIA extracted | met |
 | Chain upper -3 dB edge, photocurrent to demodulator input, each gain | at least 150 | 272.57 | kHz | ss_hot gain=35 | chain, TIA extracted | met |
-| THD at the demodulator input, tone at the top of the gain band | at most -50 | -93.48 | dBc | ss_cold gain=15 | chain, TIA extracted | met |
+| THD at the demodulator input, tone at the top of the gain band | at most -50 | -93.49 | dBc | ss_cold gain=15 | chain, TIA extracted | met |
 | Demodulated output from its best-fit line, % of reading, band ends and middle | at most 2 | 0.1365 | % | ss_cold gain=35 | chain, TIA extracted | met |
 | Model against transistors, demodulated output at 50 nA pp, 25 dB | at most 3 | - | % | - | - | not measured |
 | SNR at 0.2 nA pp, 10 Hz output bandwidth, shot noise included (model from .noise) | at least 20 | - | dB | - | - | not measured (stretch) |
@@ -46,8 +46,8 @@ extracted TIA's too; its run folders show the TIA as "extracted by Magic".
 | Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted | at least 40, at most 160 | 74.051 | mV | ff_cold | chain, TIA extracted | met |
 | Reference settled within 5% after the supply ramp ends, fast and slow ramps | at most 100 | 0.907 | us | ss_hot ramp_us=1 | schematic | met |
 | Reference current after start-up, away from the zero-current state | at least 2 | 7.7702 | uA | ss_cold ramp_us=1 | schematic | met |
-| Linearity at 35 dB over 10 mismatch samples | at most 2 | 0.0927 | % | tt gain=35 sample 6 | chain, TIA extracted | met |
-| THD at 35 dB band top over 10 mismatch samples | at most -50 | -78.38 | dBc | tt gain=35 sample 3 | chain, TIA extracted | met |
+| Linearity at 35 dB over 10 mismatch samples | at most 2 | 0.0903 | % | tt gain=35 sample 6 | chain, TIA extracted | met |
+| THD at 35 dB band top over 10 mismatch samples | at most -50 | -78.37 | dBc | tt gain=35 sample 3 | chain, TIA extracted | met |
 | Post-amp gain at 50 kHz, follower input to output, less 15, 25 or 35 dB (review R1) | at least -1, at most 1 | -0.17842 | dB | ff_hot gain=35 | schematic | met |
 | C1 transfer at 50 kHz into the post-amp input (review R6) | at least 0.95 | 0.96906 |  | ff_hot | schematic | met |
 | C2 transfer at 50 kHz into the Gilbert input (review R6) | at least 0.95 | 0.96315 |  | ff_cold | schematic | met |
@@ -56,10 +56,10 @@ extracted TIA's too; its run folders show the TIA as "extracted by Magic".
 | LO duty cycle (review R5) | at least 45, at most 55 | 50.007 | % | ss_hot | schematic | met |
 | Post-amp output CM reference moved by a VDDA drop from 3.6 to 3.0 V | at least -10, at most 10 | -1.318 | mV | ff_hot | schematic | met |
 | Input-referred noise at 50 kHz to the Gilbert input, 35 dB, photodiode shot noise excluded (review R8) | at most 1.5 | 0.94898 | pA/rtHz | ff_hot | chain, TIA extracted | met |
-| Output shift when SETTLE falls at a tone peak, 200 nA pp at 15 dB, % of reading | at most 0.5 | 0.00030738 | % | ff_hot | chain, TIA extracted | met |
-| Output shift when VDDA falls from 3.6 to 3.0 V after settling, 50 nA pp at 25 dB, % of reading | at most 2 | 0.35161 | % | ss_cold | chain, TIA extracted | met |
-| POR releases the couplers at least 40 us before they are checked (review R4) | at least 40 | 79.998 | us | ss_cold ramp_us=1 | chain, TIA extracted | met |
-| Coupled nodes against their references after the POR releases them (review R4) | at most 20 | 1.222 | mV | ff_hot ramp_us=1000 | chain, TIA extracted | met |
+| Output shift when SETTLE falls at a tone peak, 200 nA pp at 15 dB, % of reading | at most 0.5 | 0.00028618 | % | ff_hot | chain, TIA extracted | met |
+| Output shift when VDDA falls from 3.6 to 3.0 V after settling, 50 nA pp at 25 dB, % of reading | at most 2 | 0.34977 | % | ss_cold | chain, TIA extracted | met |
+| POR releases the couplers at least 40 us before they are checked (review R4) | at least 40 | 84.884 | us | ss_cold ramp_us=1 | chain, TIA extracted | met |
+| Coupled nodes against their references after the POR releases them (review R4) | at most 20 | 1.221 | mV | ff_hot ramp_us=1000 | chain, TIA extracted | met |
 | Tone output after power-up with SETTLE held low, 50 nA pp at 25 dB (review R4) | at least 40, at most 160 | 74.409 | mV | ff_hot ramp_us=1000 | chain, TIA extracted | met |
 
 The drawn TIA's own sign-off, `signoff run signoff/tia.toml`, ends SIGNOFF PASS: zero DRC errors, an LVS
@@ -112,12 +112,12 @@ about 100 us, whatever SETTLE does.
 
 ## Run times
 
-One chain transient of 34 periods (bench lin at 35 dB, ss_cold) takes 155 s on one thread with the
-extracted TIA, against 67 s with the TIA's schematic (`signoff sim signoff/hokpilot.toml lin --corner
+One chain transient of 34 periods (bench lin at 35 dB, ss_cold) takes 171 s on one thread with the
+extracted TIA, against 81 s with the TIA's schematic (`signoff sim signoff/hokpilot.toml lin --corner
 ss_cold --at gain=35 --samples 0`, and the same with `--schematic`, on an idle machine). The extraction's
-448 coupling capacitors cost the difference (doc/failures.md); the plan's 120 s a transient is not met.
-CI as a whole took CITIME on a clean clone with an empty HOME, all sign-off runs included (`.ci/run`,
-8 cores).
+448 coupling capacitors cost most of the difference (doc/failures.md); the plan's 120 s a transient is
+not met. CI as a whole took 787 s (13.1 minutes) on a clean clone with an empty HOME, all sign-off runs
+included (`.ci/run`, 8 cores).
 
 ## Layout of the project
 

@@ -96,8 +96,8 @@ about 1.0 pA/rtHz at tt. The SNR estimate at 0.2 nA pp is not built yet (stretch
 |---|---|---|---|
 | TIA, C1, post-amp and C2 | below 0.01% | | lin, thd_dbc at the Gilbert input: -93.5 dBc worst (ss_cold, 15 dB) |
 | Gilbert cell, 3.9 to 39 mV peak | 0.071% | 0.088% (ff_cold) | gilbert_op, lin_err_pct |
-| whole chain, band ends and middle | 0.080% | 0.137% (ss_cold, 35 dB) | lin, err_pct (row lin, limit 2) |
-| whole chain, 10 mismatch samples at 35 dB | | 0.093% | lin, err_pct (row lin_mismatch) |
+| whole chain, band ends and middle | 0.081% | 0.137% (ss_cold, 35 dB) | lin, err_pct (row lin, limit 2) |
+| whole chain, 10 mismatch samples at 35 dB | | 0.090% | lin, err_pct (row lin_mismatch) |
 
 The front end's share is bounded from its THD: a cubic term that gives -93.5 dBc of third harmonic
 compresses the fundamental by three times as much, about 0.006%. The Gilbert cell's compression is most

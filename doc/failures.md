@@ -132,7 +132,8 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   chain decks, so the steps through the logic's edges are shorter. The first 100 us of the lin deck at
   tt, for 120 mismatch seeds (101 to 220), stopped in 5 runs at the default trtol and in none with
   trtol=1 (reltol=1e-4 instead stopped 2 of the first 40); the worst Newton iterate in the ff_cold deck
-  fell from 95 V to 11.6 V. It costs about 25% more time per chain transient.
+  fell from 95 V to 11.6 V. With the switches below, lin at ss_cold, 35 dB, went from 155 s to 171 s
+  on one thread.
 - **'Timestep too small' on vcm1 with trtol=1** (release at tt, 260.001 us, where a tone step meets a
   REF edge), with no device iterate out of range. Cause: the 1e12 H chokes of the operating-point aid.
   Once a step is cut short their L/h reaches 1e25 Ohm and the branch equations no longer converge; the
@@ -161,8 +162,8 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   the 448 coupling capacitors of the extraction; a scratch copy without them ran in 71 s. KLU ran that
   lin deck in 66 s with readings equal within 15 ppm, but the tone deck at tt then lost its operating
   point (a singular matrix at a resistor's internal node), so the chain decks keep ngspice's default
-  solver. The whole sign-off still fits CI's 30 minutes; the plan's 120 s for one chain transient is
-  not met.
+  solver. The whole sign-off still fits CI's 30 minutes (787 s); the plan's 120 s for one chain
+  transient is not met.
 
 ## TIA layout
 

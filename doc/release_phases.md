@@ -14,5 +14,5 @@ We move the fall of SETTLE over the pilot period, so the couplers are released a
 | 1.6 | 20 | ss_cold | 90.058 | yes |
 | 1.9 | 20 | tt | 82.243 | yes |
 | 1.9 | 20 | ss_cold | 90.058 | yes |
-| 1.75 | 19.608 | tt | -33.857 | yes |
-| 1.75 | 19.608 | ss_cold | -37.456 | yes |
+| 1.75 | 19.608 | tt | -33.855 | yes |
+| 1.75 | 19.608 | ss_cold | -37.454 | yes |
