@@ -3,7 +3,7 @@ SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: chain test build layout-png signoff bench lodrv-skew crossings release-phases clean
+.PHONY: chain test build layout-png signoff bench crossings release-phases clean
 
 # the chain at typical: demodulated output against tone amplitude in each band
 chain:
@@ -30,10 +30,6 @@ BENCH ?= tone
 CORNER ?= tt
 bench:
 	$(SIM) $(BENCH) --corner $(CORNER)
-
-# LO driver at the skewed MOS corners, outside CI
-lodrv-skew:
-	$(PYTHON) scripts/skew.py lodrv duty_pct overlap_ns both_low_ns ilo_ua
 
 # each leaf's shortest benches at the corner crossings, outside CI; writes doc/crossings.md
 crossings:

@@ -45,7 +45,8 @@ test or run named keeps it covered. Results of those runs are in the project not
      - Ratioed level shifters between a 1.08 V and a 3.6 V supply stick at skewed corners.
      - medium
      - Moot after R2: no level shifters.
-     - Rows lo_overlap and lo_duty (every corner); ``make lodrv-skew`` at mos_sf and mos_fs.
+     - Rows lo_overlap and lo_duty (every corner); ``make crossings`` at mos_sf and mos_fs, 3.0 and 3.6 V,
+       -40 and 85 C (doc/crossings.md).
    * - R6
      - Coupling caps of 20x the gate pass only 0.77 (C1) and 0.87 (C2) into their real node.
      - medium

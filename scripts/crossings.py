@@ -20,6 +20,7 @@ PARALLEL = 2
 # CORNERS
 PASSIVES = ["ss_cold_fastrc", "ff_hot_3v0_slowrc"]
 SKEWED = ["sf_hot_3v0", "sf_cold_3v6", "fs_hot_3v0", "fs_cold_3v6"]
+LO_SKEWED = ["sf_hot_3v6", "sf_cold_3v0", "fs_hot_3v6", "fs_cold_3v0"]
 
 # LEAVES AND BENCHES
 # block, bench, swept parameter and its values, corners, figures for the table
@@ -29,7 +30,8 @@ CASES = [
     ("bias", "startup", "ramp_us", [1, 1000], PASSIVES + SKEWED, ["t_settle_us", "iref_ua", "por_us"]),
     ("postamp", "pa_loop", "gain", [15, 25, 35], PASSIVES + SKEWED,
      ["gain_err_db", "dm_pm_deg", "cm_pm_deg", "f_high_khz", "out_cm_err_mv", "idd_ua"]),
-    ("lodrv", "lodrv", None, [None], PASSIVES + SKEWED, ["duty_pct", "overlap_ns", "both_low_ns", "ilo_ua"]),
+    ("lodrv", "lodrv", None, [None], PASSIVES + SKEWED + LO_SKEWED,
+     ["duty_pct", "overlap_ns", "both_low_ns", "ilo_ua"]),
     ("gilbert", "gilbert_op", None, [None], PASSIVES,
      ["out_39_mv", "gain", "lin_err_pct", "tail_margin_mv", "in_ratio", "ivdda_ua"]),
     ("accouple", "coupler", None, [None], PASSIVES, ["c1_gain", "c2_gain", "c1_hp_hz", "c2_hp_hz"]),
@@ -172,8 +174,8 @@ def document(config, table):
         "at 3.0 V with slow ones (ff_hot_3v0_slowrc), and for the blocks with ratioed logic or latches (bias,",
         "the post-amp's gain decode, lodrv) the skewed MOS corners mos_sf and mos_fs at 3.0 V 85 C and at",
         "3.6 V -40 C with typical resistors and capacitors. The corners are in corners/crossings.toml, which",
-        "includes the sign-off configuration, so every bench and row is the sign-off's own. The LO driver's",
-        "other skewed cases (3.6 V at 85 C, 3.0 V at -40 C) are run by `make lodrv-skew`.",
+        "includes the sign-off configuration, so every bench and row is the sign-off's own. The LO driver",
+        "also runs at the other skewed cases (3.6 V at 85 C, 3.0 V at -40 C).",
         "",
         "Every figure comes from `signoff sim`, one bench at one corner. The block netlist column is what the",
         "run's own cells file says of the block: its schematic, or its extracted layout and the extractor.",

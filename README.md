@@ -77,9 +77,9 @@ the TIA simulates its extraction, so the chain needs it). `make chain` runs the 
 at 15, 25 and 35 dB through `signoff sim` and prints the demodulated output, less the zero-tone output,
 against the tone amplitude. `make signoff` runs the whole sign-off, and `make bench BENCH=tia_loop
 CORNER=ss_cold` one bench at one corner. Outside CI, `make crossings` runs each block's shortest benches at
-the corner crossings (doc/crossings.md), `make release-phases` the tone bench with SETTLE falling at other
-phases (doc/release_phases.md), `make lodrv-skew` the LO driver at the kit's skewed MOS corners, and
-`make layout-png` remakes doc/tia_layout.png.
+the corner crossings and the LO driver at every skewed MOS corner (doc/crossings.md), `make
+release-phases` the tone bench with SETTLE falling at other phases (doc/release_phases.md), and `make
+layout-png` remakes doc/tia_layout.png.
 
 ## Tools
 
@@ -131,7 +131,7 @@ included (`.ci/run`, 8 cores).
 | signoff/ | the configurations (the chain, the drawn TIA), the locked limits and the pending list |
 | corners/ | the corner crossings, a configuration that CI does not run |
 | doc/ | design note with the error budget, design review record and its coverage, design failures, records of the runs outside CI, layout picture |
-| scripts/ | runs outside CI: corner crossings, SETTLE phases, skewed MOS corners |
+| scripts/ | runs outside CI: corner crossings (with the skewed MOS corners), SETTLE phases |
 
 ## Not done yet
 

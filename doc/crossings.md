@@ -6,8 +6,8 @@ transistors cold at 3.0 V with fast resistors and capacitors (ss_cold_fastrc), f
 at 3.0 V with slow ones (ff_hot_3v0_slowrc), and for the blocks with ratioed logic or latches (bias,
 the post-amp's gain decode, lodrv) the skewed MOS corners mos_sf and mos_fs at 3.0 V 85 C and at
 3.6 V -40 C with typical resistors and capacitors. The corners are in corners/crossings.toml, which
-includes the sign-off configuration, so every bench and row is the sign-off's own. The LO driver's
-other skewed cases (3.6 V at 85 C, 3.0 V at -40 C) are run by `make lodrv-skew`.
+includes the sign-off configuration, so every bench and row is the sign-off's own. The LO driver
+also runs at the other skewed cases (3.6 V at 85 C, 3.0 V at -40 C).
 
 Every figure comes from `signoff sim`, one bench at one corner. The block netlist column is what the
 run's own cells file says of the block: its schematic, or its extracted layout and the extractor.
@@ -64,6 +64,10 @@ The table was made by
 | lodrv | lodrv | sf_cold_3v6 |  | schematic | duty_pct 50.004; overlap_ns 0.64; both_low_ns 0; ilo_ua 0.02738 | met on the schematic (lo_overlap, lo_duty) |
 | lodrv | lodrv | fs_hot_3v0 |  | schematic | duty_pct 50.007; overlap_ns 1.1; both_low_ns 0; ilo_ua 0.021175 | met on the schematic (lo_overlap, lo_duty) |
 | lodrv | lodrv | fs_cold_3v6 |  | schematic | duty_pct 50.005; overlap_ns 0.64; both_low_ns 0; ilo_ua 0.027432 | met on the schematic (lo_overlap, lo_duty) |
+| lodrv | lodrv | sf_hot_3v6 |  | schematic | duty_pct 50.005; overlap_ns 0.93; both_low_ns 0; ilo_ua 0.027489 | met on the schematic (lo_overlap, lo_duty) |
+| lodrv | lodrv | sf_cold_3v0 |  | schematic | duty_pct 50.005; overlap_ns 0.74; both_low_ns 0; ilo_ua 0.020689 | met on the schematic (lo_overlap, lo_duty) |
+| lodrv | lodrv | fs_hot_3v6 |  | schematic | duty_pct 50.006; overlap_ns 0.93; both_low_ns 0; ilo_ua 0.027477 | met on the schematic (lo_overlap, lo_duty) |
+| lodrv | lodrv | fs_cold_3v0 |  | schematic | duty_pct 50.005; overlap_ns 0.74; both_low_ns 0; ilo_ua 0.020747 | met on the schematic (lo_overlap, lo_duty) |
 | gilbert | gilbert_op | ss_cold_fastrc |  | schematic | out_39_mv 95.381; gain 2.4459; lin_err_pct 0.084866; tail_margin_mv 273.86; in_ratio 0.983; ivdda_ua 48.677 | met on the schematic (gilbert_tail) |
 | gilbert | gilbert_op | ff_hot_3v0_slowrc |  | schematic | out_39_mv 99.035; gain 2.5395; lin_err_pct 0.068861; tail_margin_mv 354.35; in_ratio 0.98269; ivdda_ua 49.537 | met on the schematic (gilbert_tail) |
 | accouple | coupler | ss_cold_fastrc |  | schematic | c1_gain 0.97061; c2_gain 0.96682; c1_hp_hz 0.00011017; c2_hp_hz 8.4869e-05 | met on the schematic (coupler_c1, coupler_c2) |
@@ -73,4 +77,4 @@ The table was made by
 | tia | tia_noise | ss_cold_fastrc |  | extracted by Magic | in_pa 0.63581; zt_kohm 68.246 | met on the schematic (noise) |
 | tia | tia_noise | ff_hot_3v0_slowrc |  | extracted by Magic | in_pa 0.70367; zt_kohm 85.025 | met on the schematic (noise) |
 
-50 runs, 0 failed.
+54 runs, 0 failed.

@@ -11,7 +11,7 @@ signoff/pending.
 | R2 | second supply and 1.2 V logic | tests/test_netlists.py in `make test`: kit devices only in every leaf, top pins VDDA VSS IIN REF G1 G0 SETTLE OUTP OUTN | passes |
 | R3 | Gilbert tail out of headroom at ss_cold | row gilbert_tail (worst Vds - Vdsat of the sinks over a stepped transient, every corner); row lin at ss_cold | 315 mV at tt, 273 mV at ss_cold; lin 0.14% at ss_cold, every gain |
 | R4 | power-up without SETTLE | rows powerup_release, powerup_couple, powerup_tone (from zero, SETTLE low, 1 us and 1 ms ramps, at tt, ss_cold and ff_hot) | released 129 us and 321 us before the check (1 us and 1 ms ramps); coupled nodes within 0.38 and 0.55 mV; tone 82.2 mV |
-| R5 | level shifters at skewed corners | rows lo_overlap and lo_duty (every corner); `make lodrv-skew` at mos_sf and mos_fs, 3.0 and 3.6 V, -40 and 85 C | overlap 0.84 ns, duty 50.005%; skewed corners: overlap 0.64 to 1.1 ns, duty 50.004 to 50.007%, never both low |
+| R5 | level shifters at skewed corners | rows lo_overlap and lo_duty (every corner); `make crossings` at mos_sf and mos_fs, 3.0 and 3.6 V, -40 and 85 C (doc/crossings.md) | overlap 0.84 ns, duty 50.005%; skewed corners: overlap 0.64 to 1.1 ns, duty 50.004 to 50.007%, never both low |
 | R6 | coupling caps too small for their node | rows coupler_c1 and coupler_c2 (transfer at 50 kHz into the real load, every corner) | C1 0.973, C2 0.968 |
 | R7 | chain transients do not fit CI | one lin transient timed at ss_cold; the CI time | 171 s on one thread with the extracted TIA, 81 s with its schematic; CI 787 s (README) |
 | R8 | post-amp noise over its budget | row chain_noise (.noise at 35 dB: TIA share, post-amp share and total at 50 kHz, every corner); snr stretch row not built yet | TIA 0.68, rest of the path 0.45, total 0.82 pA/rtHz (`signoff sim ... chain_noise --corner tt`) |
