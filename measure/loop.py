@@ -15,9 +15,11 @@ def read_sweep(path):
 
 
 def loop_phase_deg(gain):
-    # The lowest frequency sets the branch. A loop whose gain there is negative feeds
-    # back positively, so its phase starts at -180 deg and its margin comes out at or
-    # below zero.
+    # The lowest frequency sets the branch: a loop whose gain there is negative starts at
+    # -180 deg. With left-half-plane poles it feeds back positively and its margin comes out
+    # at or below zero. Where the circuit left when the loop is broken has a right-half-plane
+    # pole (the post-amp's CM loop at 15 and 25 dB: its ladders feed the output CM back in
+    # phase), the phase rises from -180 deg and the margin is read at the crossing as usual.
     phase = np.unwrap(np.angle(gain))
     first = phase[0]
     if gain[0].real < 0 and first > 0:

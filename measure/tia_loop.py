@@ -1,8 +1,7 @@
 import os
 import re
-import subprocess
 
-from common import MeasureError, command, run_folder
+from common import MeasureError, command, inline_deck, leaf_cells, run_folder, run_ngspice, signoff_files
 from loop import print_margins
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -10,7 +9,6 @@ DECK = os.path.join(ROOT, "bench", "tia_loop.sp")
 
 # net, device model, probe node: the feedback resistors at the inputs, the CMFB filter at the sinks
 BREAKS = [("iin", "rppd", "loopbreakp"), ("dummy", "rppd", "loopbreakn"), ("sinkgate", "rhigh", "loopbreakc")]
-FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command", re.I | re.M)
 
 
 def logical_lines(text):
@@ -53,40 +51,14 @@ def break_loops(text, cell="tia"):
     return "\n".join(lines) + "\n"
 
 
-def deck_body(path):
-    """The deck less its title and the leaves it includes, with includes made absolute."""
-    with open(path) as handle:
-        lines = handle.read().splitlines()[1:]
-    body = []
-    for line in lines:
-        words = line.split()
-        if words[:1] == [".include"]:
-            if words[1].startswith("netlist/"):
-                continue
-            line = f".include {os.path.join(ROOT, words[1])}"
-        body.append(line)
-    return "\n".join(body) + "\n"
-
-
 def main(argv):
     folder = run_folder(argv)
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.path.isfile(os.environ.get(name, "")):
-            raise MeasureError(f"{name} names no file")
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+    with open(signoff_files()[1]) as handle:
         broken = break_loops(handle.read())
     with open(os.path.join(folder, "tia_broken.spice"), "w") as handle:
         handle.write(broken)
-    with open(os.path.join(folder, "tia_loop.sp"), "w") as handle:
-        handle.write("tia loop gains at series probes\n")
-        handle.write(f".include {os.environ['SIGNOFF_HEADER']}\n.include tia_broken.spice\n")
-        handle.write(deck_body(DECK))
-    result = subprocess.run(["ngspice", "-b", "tia_loop.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "tia_loop.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or FAILURE.search(log):
-        raise MeasureError(f"ngspice failed; see {os.path.join(folder, 'tia_loop.log')}")
+    deck = inline_deck(DECK, leaf_cells())
+    run_ngspice(folder, "tia_loop", "tia loop gains at series probes", deck, netlist="tia_broken.spice")
     print_margins(folder)
 
 

@@ -33,6 +33,15 @@ def test_positive_feedback_has_no_margin():
     assert margin <= 0
 
 
+def test_unstable_rest_of_the_circuit_keeps_its_margin():
+    # -1000 / ((1 - s/1 kHz)(1 + s/1 MHz)): from -180 deg up by the right-half-plane pole
+    freq = np.logspace(0, 9, 4001)
+    s = 1j * freq
+    margin, crossing = loop.phase_margin(freq, -1000 / ((1 - s / 1e3) * (1 + s / 1e6)))
+    assert abs(crossing - 0.786e6) < 0.01e6
+    assert abs(margin - 51.9) < 0.3
+
+
 def crossing_case(first_phase, second_phase):
     freq = np.array([1e3, 1e4, 2e4, 1e5, 2e5, 1e6])
     magnitude = np.array([10.0, 2.0, 0.5, 2.0, 0.5, 0.1])

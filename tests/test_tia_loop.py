@@ -3,7 +3,7 @@ import os
 import pytest
 
 import tia_loop
-from common import MeasureError
+from common import MeasureError, inline_deck, leaf_cells
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -57,8 +57,8 @@ def test_missing_or_unterminated_subcircuit_fails():
         tia_loop.break_loops(read("netlist", "tia.sp").replace(".ends", "* no end"))
 
 
-def test_deck_body_drops_the_leaves_and_keeps_the_probes():
-    body = tia_loop.deck_body(tia_loop.DECK)
-    assert "netlist/" not in body
+def test_deck_drops_the_leaves_and_keeps_the_probes():
+    body = inline_deck(tia_loop.DECK, leaf_cells())
+    assert ".subckt tia " not in body and ".subckt postamp " not in body
     assert "vdp iin xt.loopbreakp" in body
-    assert f".include {os.path.join(ROOT, 'bench', 'tia_load.inc')}" in body
+    assert ".subckt tiaload tp tn vdda vss" in body
