@@ -12,6 +12,7 @@ iac IIN 0 dc 0 ac 1
 .control
 ac dec 40 1u 100meg
 let response = mag(v(xchip.dp) - v(xchip.dn))
+wrdata band_response.txt v(xchip.dp)-v(xchip.dn)
 meas ac mid find response at=50k
 let edge = mid / sqrt(2)
 meas ac low when response=edge rise=1

@@ -49,6 +49,8 @@ let vcmp_shift_mv = (vcmp_30 - vcmp_36)*1e3
 let vcmd_shift_mv = (vcmd_30 - vcmd_36)*1e3
 let release_ns = (t_fall - t_edge)*1e9
 print itia_ua ipa_ua igil_ua ibias_ua vcmp_shift_mv vcmd_shift_mv
+* levels for the chain model
+print vcmt_v vcm1_v vcmp_v vcmd_v
 * rst low before the pulse, held high until the ref edge after release
 if rst_before < 0.1 & rst_held > 2*half*0.9
   print release_ns

@@ -15,7 +15,12 @@ tran 20n 360u 0 50n
 let vout = v(OUTP) - v(OUTN)
 meas tran v0 avg vout from=100u to=200u
 meas tran v1 avg vout from=260u to=360u
+* VDDA power over the zero-tone step, for the datasheet's table at every corner
+meas tran idd avg i(vdda) from=100u to=200u
+meas tran supply avg v(VDDA) from=100u to=200u
 let vout_mv = (v1 - v0) * 1000
+let p_mw = -idd * supply * 1000
 echo "vout_mv = $&vout_mv"
+echo "p_mw = $&p_mw"
 .endc
 .end
