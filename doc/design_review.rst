@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first cut, by reading only, and the landed chain
-once more before its corners were closed (T1, T2). Each case below is a fault
+once more before its corners were closed (T1, T2) and when its loop gains were plotted for the
+datasheet (T3). Each case below is a fault
 that was worked through the plan with numbers and held. The fix went into the plan or the circuit, and the
 test or run named keeps it covered. Results of those runs are in the project notes titled Design review coverage.
 
@@ -93,3 +94,13 @@ test or run named keeps it covered. Results of those runs are in the project not
      - Weak keepers (0.3u/2u) in the flip-flop's feedback.
      - ``make release-phases`` (tone bench with SETTLE at 1.1, 1.35, 1.6 and 1.9 periods and the short
        period, tt and ss_cold, doc/release_phases.md); rows release_peak and tone every corner.
+   * - T3
+     - With the CMFB loop broken at its sense resistors, the post-amp's ladders carry 14.9% (15 dB) and
+       5.2% (25 dB) of the output CM back to the OTA gates in phase, and that path alone has a
+       right-half-plane pole near 1 kHz: the measured CM loop starts at -180 deg. The closed loop is
+       stable by Nyquist, but a CM driven to a rail, as at power-up, could latch there.
+     - medium
+     - None needed in the circuit: the CMFB's gain of 1962 at 15 dB dominates, and both outputs held at
+       ground or at VDDA come back. The loop reader's comment says how such a loop is read, with a test.
+     - Row pa_cm_recover (bench pa_kick, each gain, both rails, every corner); row pa_cm_pm;
+       tests/test_loop.py.

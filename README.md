@@ -21,12 +21,14 @@ netlist stands in the chain; the other blocks are schematics with estimated wire
 ## Results
 
 From `signoff run signoff/hokpilot.toml` in `.ci/run` on a clean clone (the configuration's spec table,
-verdict SIGNOFF OPEN with only the model row open), at the five corners of the specification (tt 3.3 V
-27 C; ss 3.0 V 85 C and -40 C; ff 3.6 V 85 C and -40 C) and 10 fixed-seed mismatch samples at tt. The
-column "simulated" says what each figure comes from: the TIA's extracted layout (capacitance only) alone,
-the whole chain with the extracted TIA and the other blocks as schematics, or a block's schematic. No
-figure comes from a model yet. signoff's own table says "met on the schematic" for every row, the
-extracted TIA's too; its run folders show the TIA as "extracted by Magic".
+verdict SIGNOFF PASS: 35 rows of 35, 3 planted faults of 3), at the five corners of the specification (tt
+3.3 V 27 C; ss 3.0 V 85 C and -40 C; ff 3.6 V 85 C and -40 C) and 10 fixed-seed mismatch samples at tt.
+The column "simulated" says what each figure comes from: the TIA's extracted layout (capacitance only)
+alone, the whole chain with the extracted TIA and the other blocks as schematics, a block's schematic, or
+the Python model built from block simulations at the same corner (model/chain.py). The SNR row is a
+stretch row, an estimate from .noise of the chain because ngspice has no periodic noise analysis.
+signoff's own table says "met on the schematic" for every row, the extracted TIA's too; its run folders
+show the TIA as "extracted by Magic". doc/datasheet.md gives every figure at every corner.
 
 | row | limit | worst | unit | at | simulated | status |
 |---|---|---|---|---|---|---|
@@ -40,8 +42,8 @@ extracted TIA's too; its run folders show the TIA as "extracted by Magic".
 | Chain upper -3 dB edge, photocurrent to demodulator input, each gain | at least 150 | 272.57 | kHz | ss_hot gain=35 | chain, TIA extracted | met |
 | THD at the demodulator input, tone at the top of the gain band | at most -50 | -93.49 | dBc | ss_cold gain=15 | chain, TIA extracted | met |
 | Demodulated output from its best-fit line, % of reading, band ends and middle | at most 2 | 0.1365 | % | ss_cold gain=35 | chain, TIA extracted | met |
-| Model against transistors, demodulated output at 50 nA pp, 25 dB | at most 3 | - | % | - | - | not measured |
-| SNR at 0.2 nA pp, 10 Hz output bandwidth, shot noise included (model from .noise) | at least 20 | - | dB | - | - | not measured (stretch) |
+| Model against transistors, demodulated output at 50 nA pp, 25 dB | at most 3 | 0.2003 | % | tt | model, block runs with TIA extracted | met |
+| SNR at 0.2 nA pp, 10 Hz output bandwidth, shot noise included (model from .noise) | at least 20 | 25.43 | dB | ff_hot | model from .noise, chain with TIA extracted | met (stretch) |
 | Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted (typical) | at least 40, at most 160 | 82.243 | mV | tt | chain, TIA extracted | met |
 | Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted | at least 40, at most 160 | 74.051 | mV | ff_cold | chain, TIA extracted | met |
 | Reference settled within 5% after the supply ramp ends, fast and slow ramps | at most 100 | 0.907 | us | ss_hot ramp_us=1 | schematic | met |
@@ -49,6 +51,7 @@ extracted TIA's too; its run folders show the TIA as "extracted by Magic".
 | Linearity at 35 dB over 10 mismatch samples | at most 2 | 0.0903 | % | tt gain=35 sample 6 | chain, TIA extracted | met |
 | THD at 35 dB band top over 10 mismatch samples | at most -50 | -78.37 | dBc | tt gain=35 sample 3 | chain, TIA extracted | met |
 | Post-amp gain at 50 kHz, follower input to output, less 15, 25 or 35 dB (review R1) | at least -1, at most 1 | -0.17842 | dB | ff_hot gain=35 | schematic | met |
+| Post-amp output CM back within 20 mV of its level before, 40 us after both outputs are let go from a rail | at most 20 | 0 | mV | tt gain=15 rail=0 | schematic | met |
 | C1 transfer at 50 kHz into the post-amp input (review R6) | at least 0.95 | 0.96906 |  | ff_hot | schematic | met |
 | C2 transfer at 50 kHz into the Gilbert input (review R6) | at least 0.95 | 0.96315 |  | ff_cold | schematic | met |
 | Gilbert tail sinks, worst Vds - Vdsat over the run (review R3) | at least 100 | 259.48 | mV | ss_hot | schematic | met |
@@ -61,25 +64,39 @@ extracted TIA's too; its run folders show the TIA as "extracted by Magic".
 | POR releases the couplers at least 40 us before they are checked (review R4) | at least 40 | 84.884 | us | ss_cold ramp_us=1 | chain, TIA extracted | met |
 | Coupled nodes against their references after the POR releases them (review R4) | at most 20 | 1.221 | mV | ff_hot ramp_us=1000 | chain, TIA extracted | met |
 | Tone output after power-up with SETTLE held low, 50 nA pp at 25 dB (review R4) | at least 40, at most 160 | 74.409 | mV | ff_hot ramp_us=1000 | chain, TIA extracted | met |
+| Model: demodulated output from its best-fit line over 16 amplitudes, 20 to 200 nA pp at 15 dB | at most 2 | 0.0858 | % | ss_cold | model, block runs with TIA extracted | met |
+| Model: demodulated output from its best-fit line over 16 amplitudes, 6 to 60 nA pp at 25 dB | at most 2 | 0.0774 | % | ss_cold | model, block runs with TIA extracted | met |
+| Model: demodulated output from its best-fit line over 16 amplitudes, 2 to 20 nA pp at 35 dB | at most 2 | 0.0871 | % | ss_cold | model, block runs with TIA extracted | met |
+| Model: Gilbert conversion gain, output per input peak, within its gain budget of 2.6 +-25% | at least 1.95, at most 3.25 | 2.524 |  | ss_hot | model, block runs with TIA extracted | met |
 
 The drawn TIA's own sign-off, `signoff run signoff/tia.toml`, ends SIGNOFF PASS: zero DRC errors, an LVS
 match (30 devices, 7 ports), 912 fF of extracted wiring, the noise row on the extracted TIA at every
 corner (0.788 pA/rtHz worst, ff_hot) and its layout fault caught. doc/design.md holds the chain's levels,
-bands and error budget; doc/crossings.md and doc/release_phases.md hold the runs outside CI.
+bands, error budget and the model; doc/sweeps.md, doc/dynamic_range.md, doc/crossings.md and
+doc/release_phases.md hold the runs outside CI.
 
 ## Commands
 
-    make build chain    # the TIA's GDS, then the chain at typical: tone row, output against amplitude
-    make test           # the project's tests (measurement code, netlist rules)
+    make build chain    # the TIA's GDS, then the chain at typical: tone row, output against amplitude, model
+    make test           # the project's tests (measurement code, model, netlist rules)
 
 `make build` draws the TIA into build/gds/tia.gds with `$PYTHON_EXE layout/tia.py` (every bench that holds
-the TIA simulates its extraction, so the chain needs it). `make chain` runs the tone bench and the lin bench
-at 15, 25 and 35 dB through `signoff sim` and prints the demodulated output, less the zero-tone output,
-against the tone amplitude. `make signoff` runs the whole sign-off, and `make bench BENCH=tia_loop
-CORNER=ss_cold` one bench at one corner. Outside CI, `make crossings` runs each block's shortest benches at
-the corner crossings and the LO driver at every skewed MOS corner (doc/crossings.md), `make
-release-phases` the tone bench with SETTLE falling at other phases (doc/release_phases.md), and `make
-layout-png` remakes doc/tia_layout.png.
+the TIA simulates its extraction, so the chain needs it). `make chain` runs the tone bench, the lin bench
+at 15, 25 and 35 dB and the model bench at tt through `signoff sim`; the model bench prints the model's
+reading of 50 nA pp at 25 dB beside the transistor chain's and their difference, and the table at the end
+is the demodulated output, less the zero-tone output, against the tone amplitude. `make signoff` runs the
+whole sign-off, and `make bench BENCH=tia_loop CORNER=ss_cold` one bench at one corner.
+
+Outside CI, each writing its record in doc/:
+
+| target | what it runs | record |
+|---|---|---|
+| `make sweeps` | the model's sweep of every band at every corner, beside the chain's lin steps | doc/sweeps.md, doc/sweeps.tsv |
+| `make dynamic-range` | the model's smallest and largest tone at each gain and corner | doc/dynamic_range.md |
+| `make crossings` | each block's shortest benches at the corner crossings, the LO driver at every skewed MOS corner | doc/crossings.md |
+| `make release-phases` | the tone bench with SETTLE falling at other phases | doc/release_phases.md |
+| `make datasheet` | the datasheet's tables and curves from the last `make signoff` and `make sweeps` | doc/datasheet.md, doc/*.png |
+| `make layout-png` | the TIA's layout picture | doc/tia_layout.png |
 
 ## Tools
 
@@ -87,7 +104,8 @@ layout-png` remakes doc/tia_layout.png.
   the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
   that every failure stands in signoff/pending, which CI prints.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (signoff loads the kit's models for each corner).
-- Python 3 with numpy and pytest (requirements.txt); `.ci/run` installs them in a virtual environment.
+- Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt); `.ci/run` installs them in a
+  virtual environment.
 - KLayout's Python module (klayout.db) with the kit's PCell library, run as `$PYTHON_EXE`; where the
   machine's `$PYTHON_EXE` lacks it, `.ci/run` installs the klayout wheel and psutil in the virtual
   environment. signoff runs KLayout's DRC deck of the kit and Magic with netgen for LVS and extraction.
@@ -116,8 +134,10 @@ One chain transient of 34 periods (bench lin at 35 dB, ss_cold) takes 171 s on o
 extracted TIA, against 81 s with the TIA's schematic (`signoff sim signoff/hokpilot.toml lin --corner
 ss_cold --at gain=35 --samples 0`, and the same with `--schematic`, on an idle machine). The extraction's
 448 coupling capacitors cost most of the difference (doc/failures.md); the plan's 120 s a transient is
-not met. CI as a whole took 787 s (13.1 minutes) on a clean clone with an empty HOME, all sign-off runs
-included (`.ci/run`, 8 cores).
+not met. The model bench takes about 2.5 minutes at tt, where it also runs the tone deck on the transistor
+chain, and about 1.3 minutes at the other corners. CI as a whole took 1226 s (20.4 minutes) on a clean
+clone with an empty HOME, all sign-off runs and the planted faults included (`.ci/run`, 8 cores);
+`make sweeps` and `make dynamic-range` together took 14 minutes on 4 cores.
 
 ## Layout of the project
 
@@ -127,13 +147,13 @@ included (`.ci/run`, 8 cores).
 | layout/ | the TIA's layout script (klayout.db) and the script that draws its picture |
 | bench/ | ngspice decks, one per figure group; chain.inc holds the photodiode, pins and loads around the top |
 | measure/ | Python measurement code run after decks (loop gain, linearity and THD, settling) and the TIA loop bench's command |
+| model/ | the chain model (chain.py), its bench (bench.py), the noise equations (noise.py) and the SNR estimate's bench (snr.py) |
 | tests/ | pytest tests; tests/cases holds own inputs, tests/faults the planted faults |
 | signoff/ | the configurations (the chain, the drawn TIA), the locked limits and the pending list |
 | corners/ | the corner crossings, a configuration that CI does not run |
-| doc/ | design note with the error budget, design review record and its coverage, design failures, records of the runs outside CI, layout picture |
-| scripts/ | runs outside CI: corner crossings (with the skewed MOS corners), SETTLE phases |
+| doc/ | datasheet and its curves, design note with the error budget and the model, design review record and its coverage, design failures, records of the runs outside CI, layout picture |
+| scripts/ | runs outside CI: corner crossings (with the skewed MOS corners), SETTLE phases, the model's records, the datasheet |
 
 ## Not done yet
 
-The Python model of the chain, the snr bench, the model fault and the datasheet are not built. They stand
-in signoff/pending, as does the model agreement row. The other blocks are not drawn.
+Only the TIA is drawn; the other blocks are schematics with estimated wire loads.

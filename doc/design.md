@@ -88,7 +88,12 @@ gm*Ri >= 10.
 The feedback resistors set the TIA's noise, as planned. The post-amp's 34 nV/rtHz divided by the TIA's
 transimpedance and C1 gives its 0.46 pA/rtHz share. The Gilbert cell's own noise is not in these
 figures, because chain_noise ends at its input. With the photodiode's shot noise at 1 uA (0.57 pA/rtHz) the total is
-about 1.0 pA/rtHz at tt. The SNR estimate at 0.2 nA pp is not built yet (stretch row snr).
+about 1.0 pA/rtHz at tt. The SNR estimate at 0.2 nA pp (bench snr, stretch row) folds the odd
+harmonics' noise with the square-wave LO's weights and adds the shot noise: 26.35 dB at tt and 25.43 dB
+at ff_hot, the worst corner (`signoff sim signoff/hokpilot.toml snr`, each corner, chain with TIA
+extracted). The folding costs 0.52 to 0.65 dB, less than the pi^2/8 (0.91 dB) of white noise, because
+the chain's gain falls above its upper edge. It is an estimate from .noise: ngspice has no periodic noise
+analysis, and the Gilbert cell's own noise is left out.
 
 ### Nonlinearity, % of reading from the best-fit line
 
@@ -116,6 +121,46 @@ under the 2% limit, which leaves room for the offsets that mismatch adds (row li
 | LO driver | 0.02 uA | lodrv, ilo_ua |
 | TIA | 113.8 uA | the chain's total less the blocks above |
 | chain | 1.333 mW (404 uA) | power, p_mw (row power, limit 1.8 mW) |
+
+## Chain model
+
+model/chain.py is the chain's model in Python, and bench model (model/bench.py) builds it at each corner
+from block simulations at that corner and prints what it predicts. Its equations:
+
+- The tone's phasor at the Gilbert input is (Ipp/2) Zt(f) C1(f) A(f) C2(f), each a complex response from
+  an .ac of its block loaded as in the chain: the TIA with the photodiode and C1 into the post-amp
+  (bench/model_front.sp), the post-amp at each gain into C2 and the Gilbert cell (bench/model_post.sp).
+- The Gilbert cell is an odd polynomial g(x) = k1 x + k3 x^3 + ... + k9 x^9 on its input, switched by
+  the LO s(theta) = +1 for a fraction d of the period and -1 for the rest, plus an offset. The output is
+  the average over one period of s(theta) g(A sin(theta + phi)); the zero-tone output is subtracted.
+  The k's and the offset are a least-squares fit to a transient of the cell and its LO driver with
+  in-phase tones from 0 to 400 mV peak (bench/model_gilbert.sp), through the same averaging, and d is
+  the LO duty measured in that run.
+- The bias block's currents and levels at the corner come first, from bench bias_op, and feed the other
+  block decks as sources.
+- The noise at IIN is the TIA's input-referred noise and the post-amp's, divided by |Zt C1|, each from a
+  .noise of the same decks. With the shot noise of 1 uA and the LO's folding (model/noise.py) it gives
+  the smallest tone readable in 10 Hz.
+
+At typical the same command also runs the tone deck on the transistor chain and compares:
+
+| figure at tt | model | chain | bench |
+|---|---|---|---|
+| output at 50 nA pp, 25 dB | 82.08 mV | 82.24 mV | model, vout_mv and chain_mv; err_pct 0.20% (row model_agree, limit 3%) |
+| Gilbert conversion gain, output per input peak | 2.558 | | model, gilbert_gain (row model_gilbert, 1.95 to 3.25) |
+| Gilbert compression at the 25 dB band top (39 mV) | 0.077% | | model, gilbert_comp_pct |
+| chain phase at 50 kHz, 15 / 25 / 35 dB | -2.0 / -3.5 / -9.3 deg | | model, phase_*_deg |
+| worst from the best-fit line, 16 amplitudes a band | 0.049 / 0.044 / 0.050% | 0.079 / 0.071 / 0.081% (3 steps) | model lin_*_pct (rows model_lin_*), lin err_pct |
+
+These are from `make sweeps` (`signoff sim signoff/hokpilot.toml model lin`, TIA extracted), as are the
+full sweeps in doc/sweeps.md: over the five corners and three gains the model reads within 0.42% of the
+chain at every one of the chain's steps, and its output at 50 nA pp and 25 dB lies 0.12 to 0.31% below
+the tone row's reading at every corner (tone from `signoff run signoff/hokpilot.toml`). The model's worst linearity error is 0.087% (ss_cold, 35 dB), about two
+thirds of the chain's at its three steps; the two are fitted to different points, and the chain's also
+carries the front end's settling. doc/dynamic_range.md holds the dynamic range at every corner and gain:
+9.6 pA pp (35 dB) to 14.7 pA pp (15 dB) at 0 dB SNR in 10 Hz at tt, and the Gilbert cell's compression
+passes 2% at 5.8 to 6.1 times the top of each band (115, 366 and 1159 nA pp at tt), where the model's linear
+front end is still good to 0.2% by the THD row.
 
 ## Layout of the TIA
 

@@ -194,3 +194,35 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   see it (58.8 deg against 59.2 deg with real probes, ss_cold, first floorplan). Fix: measure/tia_loop.py
   moves the feedback and filter resistors' ends onto probe nodes in whichever netlist is simulated, so
   the loops are broken by series sources.
+
+## Model, SNR estimate and datasheet
+
+- **A noise spectrum written from the wrong plot.** The model's post-amp deck ran three .noise analyses
+  and wrote the second and third spectra from plots noise2 and noise3; the second write failed ('no such
+  vector inoise_spectrum') and, once that was mended by guess, the third wrote the second's spectrum
+  again without any error. Cause: each .noise leaves two plots, the spectrum and then the integrated
+  noise, so the spectra are noise1, noise3 and noise5. Fix: the decks (model_post, snr) name those plots
+  and say why; the model reads each file strictly.
+- **A leaf simulated twice in a command bench.** A command that writes its own deck from a chain bench
+  dropped only the deck's own netlist includes; bench/chain.inc includes netlist/hokpilot.sp, whose own
+  includes brought the schematic leaves back beside signoff's cells (the extracted TIA among them).
+  Fix: measure/common.py writes a deck's project includes out in place and drops every leaf that the
+  configuration lists, as signoff does; the model, snr and TIA loop commands share it.
+- **Tests that passed for any two small numbers.** pytest's approx has an absolute tolerance of 1e-12,
+  so comparisons of noise densities in A/rtHz and of their squares held whatever the value; a planted
+  weighting slip in the folding passed. Fix: the noise tests compare with no absolute tolerance.
+- **wrdata's columns.** wrdata writes the scale before every vector, so two spectra make four columns.
+  Fix: the snr deck writes its spectrum file with one scale column (wr_singlescale) and the readers take
+  exactly the columns they expect.
+- **The sweep record read nothing.** The first `make sweeps` ran every simulation but wrote a record of
+  failed rows, because the model's sweep file began with a comment line that the strict column reader
+  refused. Fix: the reader skips '#' lines where asked; the record was written again from the same run.
+- **The post-amp's CM loop starts at -180 deg at 15 and 25 dB** (pa_loop at tt: loop gain -1962 and
+  -8095 at 1 Hz, +55879 at 35 dB), seen in the datasheet's loop plot. Cause: with the CMFB broken at its
+  sense resistors, the ladders carry the output CM back to the OTA gates in phase (14.9% of it at 15 dB,
+  5.2% at 25 dB, 1.6% at 35 dB), and that path alone is unstable: a right-half-plane pole near 1 kHz.
+  The closed loop is stable (one counter-clockwise encirclement of -1), and the margin at the crossing,
+  66.1 deg worst, is read as before. measure/loop.py's comment had said such a loop would read no
+  margin; it now says how it is read, with a test. A latch of the CM at a rail is what such a path could
+  do at power-up, so bench pa_kick holds both outputs at ground or VDDA for 10 us and row pa_cm_recover
+  checks that the CM comes back (it does, to 0 mV, at every gain at ss_cold).

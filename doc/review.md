@@ -13,12 +13,13 @@ signoff/pending.
 | R4 | power-up without SETTLE | rows powerup_release, powerup_couple, powerup_tone (from zero, SETTLE low, 1 us and 1 ms ramps, at tt, ss_cold and ff_hot) | released 129 us and 321 us before the check (1 us and 1 ms ramps); coupled nodes within 0.38 and 0.55 mV; tone 82.2 mV |
 | R5 | level shifters at skewed corners | rows lo_overlap and lo_duty (every corner); `make crossings` at mos_sf and mos_fs, 3.0 and 3.6 V, -40 and 85 C (doc/crossings.md) | overlap 0.84 ns, duty 50.005%; skewed corners: overlap 0.64 to 1.1 ns, duty 50.004 to 50.007%, never both low |
 | R6 | coupling caps too small for their node | rows coupler_c1 and coupler_c2 (transfer at 50 kHz into the real load, every corner) | C1 0.973, C2 0.968 |
-| R7 | chain transients do not fit CI | one lin transient timed at ss_cold; the CI time | 171 s on one thread with the extracted TIA, 81 s with its schematic; CI 787 s (README) |
-| R8 | post-amp noise over its budget | row chain_noise (.noise at 35 dB: TIA share, post-amp share and total at 50 kHz, every corner); snr stretch row not built yet | TIA 0.68, rest of the path 0.45, total 0.82 pA/rtHz (`signoff sim ... chain_noise --corner tt`) |
+| R7 | chain transients do not fit CI | one lin transient timed at ss_cold; the CI time | 171 s on one thread with the extracted TIA, 81 s with its schematic; CI 1226 s with the model, SNR and the third fault (README) |
+| R8 | post-amp noise over its budget | row chain_noise (.noise at 35 dB: TIA share, post-amp share and total at 50 kHz, every corner); snr stretch row (bench snr, every corner) | TIA 0.68, rest of the path 0.45, total 0.82 pA/rtHz (`signoff sim ... chain_noise --corner tt`); SNR 26.35 dB at 0.2 nA pp in 10 Hz (`signoff sim ... snr --corner tt`) |
 | S1 | SETTLE released at a tone peak stores the peak on C1 | row release_peak (200 nA pp at 15 dB, tone on through SETTLE, SETTLE falling at a tone peak, against a clean release) | 0% of reading at tt, 0.0003% worst (ff_hot); rst falls at the next rising LO edge |
 | S2 | a supply step shifts the Gilbert input CM through C2 | row vcmp_supply (bias_op: vcmp for VDDA 3.6 to 3.0 V, every corner); row supply_step (chain settled at 3.6 V, VDDA falls to 3.0 V, at ss_cold and ff_cold) | vcmp moves -0.90 mV; output shift 0.35% at ss_cold |
 | T1 | TIA benches loaded by a stand-in | rows noise, tia_pm, tia_cm_pm with the TIA loaded by C1 and the post-amp (bench/tia_load.inc), every corner, extracted TIA | noise 0.680 pA/rtHz; DM margin 70.1 deg, CM 72.4 deg (worst 67.3 deg DM at ss_cold, 69.4 deg CM at ff_cold) |
 | T2 | release edge stopped on 'timestep too small' with a 2% shorter period | `make release-phases` (doc/release_phases.md): SETTLE at 1.1, 1.35, 1.6, 1.9 periods and the short period, tt and ss_cold; rows release_peak and tone | all ten runs complete; 82.243 mV at tt and 90.058 mV at ss_cold at every phase |
+| T3 | post-amp CM path through the ladders unstable alone at 15 and 25 dB | row pa_cm_recover (bench pa_kick: both outputs held at ground or VDDA for 10 us, then let go, each gain, every corner); row pa_cm_pm; tests/test_loop.py | CM back to within 0 mV of its level before at every gain and rail and every corner; CM margin 68.6 deg at 15 dB |
 
 The review's hand checks (TIA loop, TIA noise at ff_hot, resistor flicker, post-amp bandwidth at 35 dB and
 loop at 15 dB, chain upper edge at ss_hot, THD at 39 mV) are covered by the locked rows tia_pm, noise,
