@@ -135,8 +135,10 @@ extracted TIA, against 81 s with the TIA's schematic (`signoff sim signoff/hokpi
 ss_cold --at gain=35 --samples 0`, and the same with `--schematic`, on an idle machine). The extraction's
 448 coupling capacitors cost most of the difference (doc/failures.md); the plan's 120 s a transient is
 not met. The model bench takes about 2.5 minutes at tt, where it also runs the tone deck on the transistor
-chain, and about 1.3 minutes at the other corners. CI as a whole took 1226 s (20.4 minutes) on a clean
-clone with an empty HOME, all sign-off runs and the planted faults included (`.ci/run`, 8 cores);
+chain, and about 1.3 minutes at the other corners. CI as a whole took from 1069 s to 1639 s (17.8 to
+27.3 minutes) over three runs on clean clones with an empty HOME, all sign-off runs and the planted
+faults included (`.ci/run`, 8 cores); in the slowest the chain's spec rows took 1314 s and its faults
+281 s, close to the 30 minutes CI aims at;
 `make sweeps` and `make dynamic-range` together took 14 minutes on 4 cores.
 
 ## Layout of the project

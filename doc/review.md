@@ -13,7 +13,7 @@ signoff/pending.
 | R4 | power-up without SETTLE | rows powerup_release, powerup_couple, powerup_tone (from zero, SETTLE low, 1 us and 1 ms ramps, at tt, ss_cold and ff_hot) | released 129 us and 321 us before the check (1 us and 1 ms ramps); coupled nodes within 0.38 and 0.55 mV; tone 82.2 mV |
 | R5 | level shifters at skewed corners | rows lo_overlap and lo_duty (every corner); `make crossings` at mos_sf and mos_fs, 3.0 and 3.6 V, -40 and 85 C (doc/crossings.md) | overlap 0.84 ns, duty 50.005%; skewed corners: overlap 0.64 to 1.1 ns, duty 50.004 to 50.007%, never both low |
 | R6 | coupling caps too small for their node | rows coupler_c1 and coupler_c2 (transfer at 50 kHz into the real load, every corner) | C1 0.973, C2 0.968 |
-| R7 | chain transients do not fit CI | one lin transient timed at ss_cold; the CI time | 171 s on one thread with the extracted TIA, 81 s with its schematic; CI 1226 s with the model, SNR and the third fault (README) |
+| R7 | chain transients do not fit CI | one lin transient timed at ss_cold; the CI time | 171 s on one thread with the extracted TIA, 81 s with its schematic; CI 1069 to 1639 s with the model, SNR and the third fault, three clean-clone runs (README) |
 | R8 | post-amp noise over its budget | row chain_noise (.noise at 35 dB: TIA share, post-amp share and total at 50 kHz, every corner); snr stretch row (bench snr, every corner) | TIA 0.68, rest of the path 0.45, total 0.82 pA/rtHz (`signoff sim ... chain_noise --corner tt`); SNR 26.35 dB at 0.2 nA pp in 10 Hz (`signoff sim ... snr --corner tt`) |
 | S1 | SETTLE released at a tone peak stores the peak on C1 | row release_peak (200 nA pp at 15 dB, tone on through SETTLE, SETTLE falling at a tone peak, against a clean release) | 0% of reading at tt, 0.0003% worst (ff_hot); rst falls at the next rising LO edge |
 | S2 | a supply step shifts the Gilbert input CM through C2 | row vcmp_supply (bias_op: vcmp for VDDA 3.6 to 3.0 V, every corner); row supply_step (chain settled at 3.6 V, VDDA falls to 3.0 V, at ss_cold and ff_cold) | vcmp moves -0.90 mV; output shift 0.35% at ss_cold |
