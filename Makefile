@@ -1,41 +1,61 @@
 CONFIG := signoff/hokpilot.toml
 SIM := signoff sim $(CONFIG)
-PYTHON ?= python3
-PYTHON_EXE ?= python3
 
-.PHONY: chain test build layout-png signoff bench crossings release-phases sweeps dynamic-range datasheet clean
+# PYTHON
+# Every Python step, the benches' measurement and model scripts too, runs from the project's own
+# virtual environment, made from requirements.txt on first use.
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+READY := $(VENV)/ready
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# klayout.db for the layout scripts: the machine's $$PYTHON_EXE where it has it with the kit's
+# PCells' imports, else the klayout wheel in the virtual environment
+LAYOUT_PYTHON = $(shell cat $(VENV)/layout-python)
+
+.PHONY: chain test build layout-png signoff bench crossings stress release-phases sweeps dynamic-range datasheet clean
 
 # the chain at typical: demodulated output against tone amplitude in each band, and the model
 # against the transistors
-chain:
+chain: $(READY)
 	$(SIM) tone --corner tt
 	$(SIM) lin --corner tt --at gain=15,25,35 --samples 0
 	$(SIM) model --corner tt
 	$(PYTHON) measure/report.py build/signoff/hokpilot.sim.lin
 
-test:
+test: $(READY)
 	$(PYTHON) -m pytest -q tests
 
-# the TIA's GDS from its layout script (klayout.db)
-build:
-	$(PYTHON_EXE) layout/tia.py
+# every drawn block's GDS from its layout script (klayout.db)
+DRAWN := tia accouple gilbert lodrv
+build: $(DRAWN:%=build/gds/%.gds)
 
-# the layout picture in doc/
+build/gds/%.gds: layout/%.py $(READY)
+	$(LAYOUT_PYTHON) layout/$*.py
+
+# a picture of each drawn block in doc/
 layout-png: build
-	$(PYTHON_EXE) layout/tia_png.py build/gds/tia.gds doc/tia_layout.png
+	for cell in $(DRAWN); do $(LAYOUT_PYTHON) layout/png.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
-signoff:
+signoff: $(READY)
 	signoff run $(CONFIG)
 
 # one bench at one corner: make bench BENCH=tia_loop CORNER=ss_cold
 BENCH ?= tone
 CORNER ?= tt
-bench:
+bench: $(READY)
 	$(SIM) $(BENCH) --corner $(CORNER)
 
-# each leaf's shortest benches at the corner crossings, outside CI; writes doc/crossings.md
-crossings:
+# each leaf's shortest benches at the corner crossings and the chain at every corner, outside CI;
+# writes doc/crossings.md
+crossings: build
 	$(PYTHON) scripts/crossings.py corners/crossings.toml
+
+# chain decks with seeded random release phases and tone steps at ff_cold, ss_cold and fs_cold_3v6,
+# outside CI; writes doc/stress.md
+STRESS_COUNT ?= 16
+stress: build
+	$(PYTHON) scripts/stress.py $(STRESS_COUNT)
 
 # tone bench with SETTLE at other phases and a 2% short pilot period, tt and ss_cold,
 # outside CI; writes doc/release_phases.md
@@ -54,8 +74,18 @@ dynamic-range: build
 	$(PYTHON) scripts/records.py dynamic build/dynamic
 
 # the datasheet's tables and curves from the last `make signoff` and `make sweeps`
-datasheet:
+datasheet: $(READY)
 	$(PYTHON) scripts/datasheet.py build/signoff/hokpilot
+
+$(READY): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+	if [ -n "$$PYTHON_EXE" ] && "$$PYTHON_EXE" -c "import klayout.db, klayout.lay, psutil" 2>/dev/null; then \
+	    echo "$$PYTHON_EXE" > $(VENV)/layout-python; \
+	else \
+	    $(PYTHON) -m pip install -q --no-cache-dir klayout==0.30.8 psutil==7.2.2 && echo "$(PYTHON)" > $(VENV)/layout-python; \
+	fi
+	touch $@
 
 clean:
 	rm -rf build
