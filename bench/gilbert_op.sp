@@ -23,7 +23,7 @@ cn tonen inn 2.8p
 rbp inp vcmd 1G
 rbn inn vcmd 1G
 vcmd vcmd 0 1.5
-xg inp inn lop lon outp outn ib vdda 0 gilbert
+xg inp inn lop lon outp outn sensep sensen ib vdda 0 gilbert
 * LOAD
 clp outp 0 10p
 cln outn 0 10p

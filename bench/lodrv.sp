@@ -14,7 +14,7 @@ xlo ref lop lon vddlo 0 lodrv
 * LOAD
 * the quad, inputs at 1.5 V
 vin in 0 1.5
-xg in in lop lon outp outn ib vdda 0 gilbert
+xg in in lop lon outp outn sensep sensen ib vdda 0 gilbert
 clp outp 0 10p
 cln outn 0 10p
 * REF starts low. Without the nodeset, gmin stepping can leave the latch on a

@@ -26,7 +26,7 @@ vamp amplitude 0 pwl(0 0 160u 0m 160.001u 2m 320u 2m 320.001u 5m
 + 1920u 400m)
 btp inp 0 v = {vcmd} + 0.5 * v(amplitude) * sin(2 * pi * 50k * time)
 btn inn 0 v = {vcmd} - 0.5 * v(amplitude) * sin(2 * pi * 50k * time)
-xg inp inn lop lon outp outn ib vdda 0 gilbert
+xg inp inn lop lon outp outn sensep sensen ib vdda 0 gilbert
 
 * LOAD
 clp outp 0 10p

@@ -44,7 +44,7 @@ cwdn dn 0 50f
 iig 0 igil {ib_gil}
 vlop lop 0 {vdd}
 vlon lon 0 0
-xg dp dn lop lon outp outn igil vdda 0 gilbert
+xg dp dn lop lon outp outn sensep sensen igil vdda 0 gilbert
 coutp outp 0 10p
 coutn outn 0 10p
 * The coupled nodes and the pseudo-resistor midpoints hang on ~1e-13 S; a 1e30 H choke to vcmd

@@ -17,7 +17,7 @@ xtia IIN tp tn vcmt ib_tia VDDA VSS tia
 xc1 tp tn ap an vcm1 rst VDDA VSS accouple
 xpa ap an pp pn vcmp G1 G0 ib_pa VDDA VSS postamp
 xc2 pp pn dp dn vcmd rst VDDA VSS accouple
-xgil dp dn lop lon OUTP OUTN ib_gil VDDA VSS gilbert
+xgil dp dn lop lon OUTP OUTN sensep sensen ib_gil VDDA VSS gilbert
 
 * LO
 xlo REF lop lon VDDA VSS lodrv
