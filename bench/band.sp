@@ -1,7 +1,6 @@
 hokpilot band: photocurrent to the Gilbert input at {gain}
 
 .include bench/chain.inc
-.include bench/op_aid.inc
 .include bench/ac_aid.inc
 
 vdda VDDA 0 {vdd}

@@ -1,7 +1,6 @@
 hokpilot chain_noise: input-referred noise at 50 kHz, TIA and the whole path to the Gilbert input, 35 dB
 
 .include bench/chain.inc
-.include bench/op_aid.inc
 .include bench/ac_aid.inc
 
 .param gain = 35

@@ -1,7 +1,6 @@
 hokpilot snr: noise of the TIA and post-amp at 35 dB at the odd harmonics of 50 kHz, spectrum and phase
 
 .include bench/chain.inc
-.include bench/op_aid.inc
 .include bench/ac_aid.inc
 
 .param gain = 35

@@ -2,7 +2,7 @@
 * The pseudo-resistors' middle nodes hang on about 1e-13 S, so Newton fails and ngspice falls back
 * to a transient operating point that leaves the POR timer empty. A switch from each middle node to
 * its reference is closed in the operating point and opens 0.1 ns into the run, with no current
-* through it. The AC decks use chokes instead (op_aid.inc); in a transient a 1e12 H choke's L/h
+* through it. The AC decks use chokes instead (ac_aid.inc); in a transient a 1e12 H choke's L/h
 * reaches 1e25 Ohm once a step is cut short, and Newton could then not converge on vcm1 (release
 * at tt, 260 us).
 vaid aid 0 pwl(0 1 0.1n 0)

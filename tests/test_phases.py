@@ -9,7 +9,7 @@ import phases  # noqa: E402
 TONE = """hokpilot tone: zero, then 50 nA peak-to-peak at 25 dB
 
 .include bench/chain.inc
-.include bench/op_aid.inc
+.include bench/tran_aid.inc
 
 .param gain = 25
 vdda VDDA 0 {vdd}
@@ -33,7 +33,7 @@ def test_variant_short_period_follows_includes():
     lines = phases.variant(TONE, 1.75, 19.608).split("\n")
     assert "vsettle sets 0 pwl(0 1 34.314u 1 34.316u 0)" in lines
     period = lines.index(".param period = 19.608u")
-    assert lines[period - 1] == ".include bench/op_aid.inc"
+    assert lines[period - 1] == ".include bench/tran_aid.inc"
 
 
 def test_variant_without_settle_fails():
