@@ -39,11 +39,7 @@ rset setd SETTLE 1k
 * chain transients stopped on 'timestep too small' at LO edges now and then. trtol=1 takes shorter
 * steps through the logic's edges, where the PSP models' Newton iterates overshoot to tens of volts:
 * in 120 mismatch samples of the first 100 us at tt, 5 runs stopped at the default and none with it.
-* noopiter goes straight to gmin stepping. A plain Newton solve from the nodesets below does not
-* converge (tt, ff_hot and fs -40 C tried), and at fs -40 C the gmin stepping that follows it failed
-* too, although it starts again from zero volts ('Transient op failed'). Started directly, gmin
-* stepping converged at all fifteen sign-off and crossing corners.
-.options method=gear cshunt=1e-15 trtol=1 noopiter
+.options method=gear cshunt=1e-15 trtol=1
 
 * LATCHES
 * REF is low at t = 0: the LO driver and the release flip-flop's slave start in their low states.

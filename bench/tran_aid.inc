@@ -11,3 +11,10 @@ saidc1p xchip.xc1.midp xchip.vcm1 aid 0 aidswitch
 saidc1n xchip.xc1.midn xchip.vcm1 aid 0 aidswitch
 saidc2p xchip.xc2.midp xchip.vcmd aid 0 aidswitch
 saidc2n xchip.xc2.midn xchip.vcmd aid 0 aidswitch
+
+* noopiter goes straight to gmin stepping. A plain Newton solve from the chain's nodesets does not
+* converge (tt, ff_hot and fs -40 C tried), and at fs -40 C the gmin stepping that follows it failed
+* too, although it starts again from zero volts ('Transient op failed'). Started directly, gmin
+* stepping converged at all fifteen sign-off and crossing corners. The AC decks converge the other
+* way round, so this stays with the transient aid.
+.options noopiter
