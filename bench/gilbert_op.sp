@@ -27,17 +27,25 @@ xg inp inn lop lon outp outn sensep sensen ib vdda 0 gilbert
 * LOAD
 clp outp 0 10p
 cln outn 0 10p
+* TAIL SINK REPLICAS
+* xs1 and xs2 copied, gate and drain driven by copies of ib and the sense ports so that they load
+* nothing: their vdss is the sinks' own, and their names hold where an extraction renumbers the cell
+egate gate_copy 0 ib 0 1
+edrainp drain_copyp 0 sensep 0 1
+edrainn drain_copyn 0 sensen 0 1
+xreplicap drain_copyp gate_copy 0 0 sg13_hv_nmos w=10u l=2u ng=5
+xreplican drain_copyn gate_copy 0 0 sg13_hv_nmos w=10u l=2u ng=5
 * REF starts low. Without the nodeset, gmin stepping can leave the LO latch
 * on a false operating point (a node above vdda).
 .nodeset v(lop)=0 v(lon)={vdd}
 .option method=gear reltol=1e-4 abstol=1e-14
 .control
-save all @n.xg.xs1.nsg13_hv_nmos[vds] @n.xg.xs1.nsg13_hv_nmos[vdss] @n.xg.xs2.nsg13_hv_nmos[vds] @n.xg.xs2.nsg13_hv_nmos[vdss]
+save all @n.xreplicap.nsg13_hv_nmos[vdss] @n.xreplican.nsg13_hv_nmos[vdss]
 tran 20n 640u 0 20n
 let vod = v(outp) - v(outn)
-* tail sink margins, Vdsat from the PSP model's vdss, worst over the run
-let m1 = @n.xg.xs1.nsg13_hv_nmos[vds] - @n.xg.xs1.nsg13_hv_nmos[vdss]
-let m2 = @n.xg.xs2.nsg13_hv_nmos[vds] - @n.xg.xs2.nsg13_hv_nmos[vdss]
+* tail sink margins, Vds at the sense ports, Vdsat from the replicas' PSP vdss, worst over the run
+let m1 = v(sensep) - @n.xreplicap.nsg13_hv_nmos[vdss]
+let m2 = v(sensen) - @n.xreplican.nsg13_hv_nmos[vdss]
 * in-phase tone at the pins and at the sources, 39 mV step
 let sn = sin(2*pi*50k*time)
 let pin = (v(inp) - v(inn))*sn
