@@ -62,6 +62,11 @@ lh1mn xc1.midn vcm1 1e30
 lh2mp xc2.midp vcmd 1e30
 lh2mn xc2.midn vcmd 1e30
 
+* With the extracted coupler, the plain Newton solve and the gmin stepping after it found no
+* operating point at ss, -40 C with fast resistors and capacitors (a corner crossing); gmin stepping
+* started directly converges there and gives the same figures at every other corner.
+.options noopiter
+
 .control
 ac dec 10 1e-9 1e7
 let t1 = mag((v(a1p) - v(a1n)) / (v(i1p) - v(i1n)))
