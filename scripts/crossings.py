@@ -1,7 +1,8 @@
-"""usage: python3 scripts/crossings.py [CONFIG]
+"""usage: python3 scripts/crossings.py [--again] [CONFIG]
 
 Runs each leaf's shortest benches at the corner crossings of CONFIG (default corners/crossings.toml)
-through signoff sim and writes doc/crossings.md; exits 1 if any run failed or missed a row.
+through signoff sim and writes doc/crossings.md; exits 1 if any run failed or missed a row. --again
+takes each run that has a log from the last one and simulates only those without.
 """
 import concurrent.futures
 import glob
@@ -15,12 +16,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "corners/crossings.toml"
 DOCUMENT = "doc/crossings.md"
 TIMEOUT_S = 3600
-PARALLEL = 2
+PARALLEL = int(os.environ.get("CROSSINGS_JOBS", "2"))
 
 # CORNERS
 PASSIVES = ["ss_cold_fastrc", "ff_hot_3v0_slowrc"]
 SKEWED = ["sf_hot_3v0", "sf_cold_3v6", "fs_hot_3v0", "fs_cold_3v6"]
 LO_SKEWED = ["sf_hot_3v6", "sf_cold_3v0", "fs_hot_3v6", "fs_cold_3v0"]
+SIGNOFF = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+EVERY = SIGNOFF + PASSIVES + SKEWED + LO_SKEWED
 
 # LEAVES AND BENCHES
 # block, bench, swept parameter and its values, corners, figures for the table
@@ -38,24 +41,32 @@ CASES = [
     # the TIA benches change most often: run them last
     ("tia", "tia_loop", None, [None], PASSIVES, ["dm_pm_deg", "cm_pm_deg", "dm_fc_mhz", "cm_fc_mhz"]),
     ("tia", "tia_noise", None, [None], PASSIVES, ["in_pa", "zt_kohm"]),
+    # the whole chain from its operating point, at every corner of the configuration
+    ("chain", "tone", None, [None], EVERY, ["vout_mv", "p_mw"]),
+    ("chain", "lin", "gain", [35], EVERY, ["err_pct", "thd_dbc", "vin_top_mv"]),
+    # and with ten mismatch samples where the chain's edges are fastest
+    ("chain", "lin", "gain", [35], ["ff_cold"], ["err_pct", "thd_dbc"], 10),
 ]
 
 
 def runs(cases=CASES):
-    for block, bench, parameter, values, corners, figures in cases:
+    for block, bench, parameter, values, corners, figures, *samples in cases:
         for corner in corners:
             for value in values:
                 yield {"block": block, "bench": bench, "corner": corner, "parameter": parameter,
-                       "value": value, "figures": figures}
+                       "value": value, "figures": figures, "samples": samples[0] if samples else 0}
 
 
 def folder(run):
     name = run["corner"] if run["parameter"] is None else f"{run['corner']}-{run['parameter']}{run['value']}"
+    if run.get("samples"):
+        name += f"-samples{run['samples']}"
     return os.path.join("build", "signoff", "crossings", run["bench"], name)
 
 
 def command(config, run):
-    line = ["signoff", "sim", config, run["bench"], "--corner", run["corner"], "-j", "1", "--out", folder(run)]
+    line = ["signoff", "sim", config, run["bench"], "--corner", run["corner"], "-j", "1", "--out", folder(run),
+            "--samples", str(run.get("samples", 0))]
     if run["parameter"] is not None:
         line += ["--at", f"{run['parameter']}={run['value']}"]
     return line
@@ -131,14 +142,20 @@ def descendants(pid):
 
 
 def netlist(run):
-    """How the run's cells file says the block came in: schematic, extracted, or '-' with no file."""
+    """How the run's cells file says the block came in: schematic, extracted, or '-' with no file.
+    For the chain, the leaves that came in extracted."""
     pattern = os.path.join(ROOT, folder(run), "spec", run["bench"], "*", "cells.spice")
+    extracted = []
     for path in glob.glob(pattern):
         with open(path) as handle:
             for line in handle:
-                match = re.match(rf"^\* {re.escape(run['block'])}(, (extracted.*))?$", line.strip())
-                if match:
-                    return match.group(2) or "schematic"
+                match = re.match(r"^\* (\w+)(, (extracted.*))?$", line.strip())
+                if match and match.group(1) == run["block"]:
+                    return match.group(3) or "schematic"
+                if match and match.group(3):
+                    extracted.append(match.group(1))
+        if run["block"] == "chain":
+            return ("extracted: " + " ".join(extracted)) if extracted else "schematic"
     return "-"
 
 
@@ -161,10 +178,28 @@ def execute(config, run):
     os.makedirs(os.path.join(ROOT, folder(run)), exist_ok=True)
     with open(os.path.join(ROOT, folder(run), "crossings.log"), "w") as handle:
         handle.write(text)
+    with open(os.path.join(ROOT, folder(run), "crossings.exit"), "w") as handle:
+        handle.write(f"{returncode}\n")
     return (netlist(run),) + judge(run, returncode, text)
 
 
-def document(config, table):
+def earlier(run):
+    """The judged result of the last run's log, or None where there is no log."""
+    path = os.path.join(ROOT, folder(run), "crossings.log")
+    if not os.path.isfile(path):
+        return None
+    with open(path) as handle:
+        text = handle.read()
+    returncode = 0
+    exit_path = os.path.join(ROOT, folder(run), "crossings.exit")
+    if os.path.isfile(exit_path):
+        with open(exit_path) as handle:
+            word = handle.read().strip()
+        returncode = None if word == "None" else int(word)
+    return (netlist(run),) + judge(run, returncode, text)
+
+
+def document(config, table, again=False):
     lines = [
         "# Corner crossings",
         "",
@@ -175,7 +210,11 @@ def document(config, table):
         "the post-amp's gain decode, lodrv) the skewed MOS corners mos_sf and mos_fs at 3.0 V 85 C and at",
         "3.6 V -40 C with typical resistors and capacitors. The corners are in corners/crossings.toml, which",
         "includes the sign-off configuration, so every bench and row is the sign-off's own. The LO driver",
-        "also runs at the other skewed cases (3.6 V at 85 C, 3.0 V at -40 C).",
+        "also runs at the other skewed cases (3.6 V at 85 C, 3.0 V at -40 C). The whole chain, from its",
+        "operating point, runs the tone bench and the lin bench at 35 dB at every corner of the",
+        "configuration, the five sign-off corners included, and lin once more with ten fixed-seed mismatch",
+        "samples at ff_cold, where the logic's edges are fastest. Runs without samples leave out the rows",
+        "that take them.",
         "",
         "Every figure comes from `signoff sim`, one bench at one corner. The block netlist column is what the",
         "run's own cells file says of the block: its schematic, or its extracted layout and the extractor.",
@@ -188,11 +227,18 @@ def document(config, table):
         "",
         f"    make crossings    # python3 scripts/crossings.py {config}",
         "",
+    ]
+    if again:
+        lines += [f"and written again with `python3 scripts/crossings.py --again {config}`, which takes each run",
+                  "that has a log from the run before and simulates only those without (here, runs whose folders",
+                  "were removed after a fix).", ""]
+    lines += [
         "| block | bench | corner | at | block netlist | figures | verdict |",
         "|---|---|---|---|---|---|---|",
     ]
     for run, source, shown, verdict in table:
         at = "" if run["parameter"] is None else f"{run['parameter']}={run['value']}"
+        at += f" samples={run['samples']}" if run.get("samples") else ""
         lines.append(f"| {run['block']} | {run['bench']} | {run['corner']} | {at} | {source} | {shown} | {verdict} |")
     failed = sum(1 for *_, verdict in table if verdict.startswith("FAILED"))
     lines += ["", f"{len(table)} runs, {failed} failed.", ""]
@@ -200,6 +246,8 @@ def document(config, table):
 
 
 def main(argv):
+    again = "--again" in argv
+    argv = [word for word in argv if word != "--again"]
     if len(argv) > 2:
         print(__doc__, file=sys.stderr)
         return 2
@@ -209,7 +257,9 @@ def main(argv):
         return 1
     planned = list(runs())
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        futures = [pool.submit(execute, config, run) for run in planned]
+        kept = [earlier(run) if again else None for run in planned]
+        futures = [pool.submit(lambda result: result, result) if result else pool.submit(execute, config, run)
+                   for run, result in zip(planned, kept)]
         table = []
         for run, future in zip(planned, futures):
             source, shown, verdict, passed = future.result()
@@ -217,7 +267,7 @@ def main(argv):
             at = "" if run["parameter"] is None else f" {run['parameter']}={run['value']}"
             print(f"{run['bench']} {run['corner']}{at}: {verdict}", flush=True)
     with open(os.path.join(ROOT, DOCUMENT), "w") as handle:
-        handle.write(document(config, table))
+        handle.write(document(config, table, again))
     failed = [row for row in table if row[3].startswith("FAILED")]
     if failed:
         print(f"crossings: {len(failed)} of {len(table)} runs failed, see {DOCUMENT}", file=sys.stderr)

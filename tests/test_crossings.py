@@ -60,3 +60,31 @@ def test_failure_names_files_relative_to_the_project():
     text = f"row tia_pm, not measured: see {crossings.ROOT}/build/x/run.log | y\n"
     verdict = crossings.judge(RUN, 1, text)[1]
     assert crossings.ROOT not in verdict and "build/x/run.log" in verdict and "|" not in verdict
+
+
+def test_chain_lists_the_extracted_leaves(tmp_path, monkeypatch):
+    run = {"block": "chain", "bench": "lin", "corner": "fs_cold_3v6", "parameter": "gain", "value": 35,
+           "figures": ["err_pct"]}
+    monkeypatch.setattr(crossings, "ROOT", str(tmp_path))
+    assert crossings.netlist(run) == "-"
+    cells = tmp_path / crossings.folder(run) / "spec" / "lin" / "fs_cold_3v6_gain_35.0"
+    cells.mkdir(parents=True)
+    (cells / "cells.spice").write_text("* The cells of bench lin\n* tia, extracted by Magic\n.subckt tia a b\n"
+                                       ".ends\n* bias\n.subckt bias c\n.ends\n* gilbert, extracted by Magic\n")
+    assert crossings.netlist(run) == "extracted: tia gilbert"
+    leaf = dict(run, block="bias")
+    assert crossings.netlist(leaf) == "schematic"
+    assert crossings.netlist(dict(run, block="tia")) == "extracted by Magic"
+
+
+def test_again_takes_the_last_log(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", str(tmp_path))
+    assert crossings.earlier(RUN) is None
+    folder = tmp_path / crossings.folder(RUN)
+    folder.mkdir(parents=True)
+    (folder / "crossings.log").write_text(MET)
+    assert crossings.earlier(RUN)[3]
+    (folder / "crossings.exit").write_text("1\n")
+    assert not crossings.earlier(RUN)[3]
+    (folder / "crossings.exit").write_text("None\n")
+    assert "timed out" in crossings.earlier(RUN)[2]
