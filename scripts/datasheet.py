@@ -1,5 +1,6 @@
 import argparse
 import csv
+import glob
 import math
 import os
 import re
@@ -104,29 +105,48 @@ def limit_text(spec):
     return text + " (stretch)" if spec.get("stretch") else text
 
 
-def tia_view(run):
-    """How the run simulated the TIA, from the netlists signoff wrote: extracted, schematic or None."""
+def bench_netlists(run, bench, config):
+    """{cell: 'extracted' or 'schematic'} for the cells a bench simulated, from the cells file that signoff
+    wrote for each of its runs; a command bench, which has none, from its cell list and the run's netlists."""
+    found = {}
+    for path in sorted(glob.glob(os.path.join(run, "spec", bench, "*", "cells.spice"))):
+        with open(path) as handle:
+            lines = [line.strip() for line in handle]
+        # each cell's subcircuit follows a line naming it, with how it was extracted
+        for label, line in zip(lines, lines[1:]):
+            match = re.match(r"^\* (\w+)(, extracted\b.*)?$", label)
+            if match and re.match(rf"^\.subckt\s+{match.group(1)}\s", line, re.I):
+                found[match.group(1)] = "extracted" if match.group(2) else "schematic"
+        if found:
+            return found
+    entry = next((b for b in config.get("bench", []) if b.get("name") == bench), None)
+    if entry is None or "command" not in entry:
+        return found
+    cells = entry.get("cell", [])
     folder = os.path.join(run, "netlists")
-    if os.path.isfile(os.path.join(folder, "tia.spice")):
-        return "extracted"
-    if os.path.isfile(os.path.join(folder, "tia.schematic.spice")):
-        return "schematic"
-    return None
+    drawn = {c["name"] for c in config.get("cell", []) if c.get("layout")}
+    if cells and not os.path.isdir(folder):
+        return {}
+    return {cell: "extracted" if cell in drawn and os.path.isfile(os.path.join(folder, f"{cell}.spice"))
+            else "schematic" for cell in ([cells] if isinstance(cells, str) else cells)}
 
 
-def source(figure, tia):
+def netlist_words(netlists):
+    extracted = [cell for cell, view in netlists.items() if view == "extracted"]
+    return ", ".join(extracted) + " extracted" if extracted else "schematic"
+
+
+def source(figure, netlists):
+    """Where a row's figure comes from: the model, or the bench's netlists ({cell: view}) as words."""
     bench = figure.split(".")[0]
     if bench in MODEL_BENCHES:
         return MODEL_BENCHES[bench]
-    if bench in CHAIN_BENCHES or bench in TIA_BENCHES:
-        if tia not in ("extracted", "schematic"):
-            raise DatasheetError(f"{figure}: the run folder holds no TIA netlist, so its source is unknown")
-        if bench in TIA_BENCHES:
-            return f"TIA {tia}"
-        return "chain with TIA extracted" if tia == "extracted" else "chain schematic"
-    if bench in BLOCK_BENCHES:
-        return "schematic"
-    raise DatasheetError(f"{figure}: bench {bench} has no source in the datasheet")
+    if bench not in CHAIN_BENCHES + TIA_BENCHES + BLOCK_BENCHES:
+        raise DatasheetError(f"{figure}: bench {bench} has no source in the datasheet")
+    if not netlists:
+        raise DatasheetError(f"{figure}: the run folder says nothing of the bench's netlists, so its source is unknown")
+    words = netlist_words(netlists)
+    return f"chain, {words}" if bench in CHAIN_BENCHES else words
 
 
 def run_command(run):
@@ -239,10 +259,9 @@ def logged_figure(path, name):
 def read_results(run, config, doc):
     specs = specs_of(config)
     values = read_values(os.path.join(run, "spec", "values.csv"), specs)
-    tia = tia_view(run)
     measured = {row for row, _, _, _ in values}
-    sources = {name: source(spec["figure"], tia) if name in measured or tia else "-"
-               for name, spec in specs.items()}
+    sources = {name: source(spec["figure"], bench_netlists(run, spec["figure"].split(".")[0], config))
+               if name in measured else "-" for name, spec in specs.items()}
     power = {}
     for corner in corners_of(config):
         name = corner["name"]
@@ -250,7 +269,8 @@ def read_results(run, config, doc):
                        figure_at(values, specs, "tone.p_mw", name))
         if power[name][1] is None:
             power[name] = (power[name][0], tone_power(run, name))
-    return {"specs": specs, "values": values, "sources": sources, "tia": tia, "power": power,
+    return {"specs": specs, "values": values, "sources": sources, "netlists": bench_netlists(run, "tone", config),
+            "power": power,
             "corners": corners_of(config), "cells": config.get("cell", [])}
 
 
@@ -279,7 +299,8 @@ def read_response(run, config, doc):
         curves.append((corner, params["gain"], freq, np.abs(response)))
     for gain in GAINS:
         one_folder(found, "band", TYPICAL, gain=float(gain))
-    return {"curves": curves, "source": source("band.f_low_khz", tia_view(run)), "corners": corners}
+    return {"curves": curves, "source": source("band.f_low_khz", bench_netlists(run, "band", config)),
+            "corners": corners}
 
 
 def read_loops(run, config, doc):
@@ -298,8 +319,8 @@ def read_loops(run, config, doc):
             except MeasureError as error:
                 raise DatasheetError(f"{path}: {error}") from None
             loops.append((label, mode, freq, gain, margin, crossing))
-    return {"loops": loops, "tia": source("tia_loop.dm_pm_deg", tia_view(run)),
-            "post": source("pa_loop.dm_pm_deg", tia_view(run))}
+    return {"loops": loops, "tia": source("tia_loop.dm_pm_deg", bench_netlists(run, "tia_loop", config)),
+            "post": source("pa_loop.dm_pm_deg", bench_netlists(run, "pa_loop", config))}
 
 
 def read_noise_file(path):
@@ -330,7 +351,7 @@ def read_noise_file(path):
 def read_noise(run, config, doc):
     names = [c["name"] for c in corners_of(config)]
     folder = one_folder(bench_folders(run, "snr", names), "snr", TYPICAL)
-    return {"noise": read_noise_file(os.path.join(folder, "snr_noise.txt")), "source": source("snr.snr_db", None)}
+    return {"noise": read_noise_file(os.path.join(folder, "snr_noise.txt")), "source": source("snr.snr_db", {})}
 
 
 def read_sweeps(path, corners):
@@ -406,7 +427,7 @@ def split_point(point):
 
 def results_text(data, command):
     corners = [c["name"] for c in data["corners"]]
-    lines = [f"From {command}. {view_sentence(data['tia'], data['cells'])} The limits are the "
+    lines = [f"From {command}. {view_sentence(data['netlists'], data['cells'])} The limits are the "
              "specification's and the project's own rows. The netlist column of signoff's own table says "
              "schematic for every figure, so the source here follows from what each bench holds. A row of "
              "mismatch samples gives the worst of its samples; a dash is a corner its row does not run at.", "",
@@ -442,17 +463,23 @@ def results_text(data, command):
     return "\n".join(lines)
 
 
-def view_sentence(tia, cells):
-    parasitics = next((c.get("parasitics") for c in cells if c.get("name") == "tia"), None)
+def view_sentence(netlists, cells):
+    """What the chain simulates, from the tone bench's netlists ({cell: view})."""
+    if not netlists:
+        return "The run says nothing of the chain's netlists."
     kinds = {"c": "capacitance only", "rc": "resistance and capacitance"}
-    if tia is None:
-        return "The run holds no TIA netlist."
-    if tia == "extracted":
-        detail = f" ({kinds[parasitics]})" if parasitics in kinds else ""
-        return (f"The TIA is its extracted layout{detail} and the other blocks are schematics with estimated "
-                "wire loads. The rows of benches model and snr come from the Python model.")
-    return ("Every block is a schematic with estimated wire loads. The rows of benches model and snr come "
-            "from the Python model.")
+    extracted = [cell for cell, view in netlists.items() if view == "extracted"]
+    models = " The rows of benches model and snr come from the Python model."
+    if not extracted:
+        return "Every block is a schematic with estimated wire loads." + models
+    parasitics = {c.get("name"): c.get("parasitics") for c in cells}
+    detail = sorted({kinds[parasitics[c]] for c in extracted if parasitics.get(c) in kinds})
+    detail = f" ({', '.join(detail)})" if detail else ""
+    rest = [cell for cell in netlists if cell not in extracted]
+    sentence = f"The {', '.join(extracted)} {'is' if len(extracted) == 1 else 'are'} simulated as extracted layout{detail}"
+    if rest:
+        sentence += f", and the {', '.join(rest)} as schematics with estimated wire loads between blocks"
+    return sentence + "." + models
 
 
 def image(name, alt, caption):

@@ -48,17 +48,48 @@ def test_limit_text():
         datasheet.limit_text({"name": "open"})
 
 
+CHAIN = {"tia": "extracted", "accouple": "extracted", "postamp": "schematic", "bias": "schematic"}
+
+
 def test_source_by_bench():
-    assert datasheet.source("model.err_pct", "extracted") == "model"
-    assert datasheet.source("snr.snr_db", "extracted") == "model from .noise"
-    assert datasheet.source("tone.vout_mv", "extracted") == "chain with TIA extracted"
-    assert datasheet.source("tia_loop.dm_pm_deg", "extracted") == "TIA extracted"
-    assert datasheet.source("pa_loop.cm_pm_deg", "extracted") == "schematic"
-    assert datasheet.source("tone.vout_mv", "schematic") == "chain schematic"
+    assert datasheet.source("model.err_pct", CHAIN) == "model"
+    assert datasheet.source("snr.snr_db", {}) == "model from .noise"
+    assert datasheet.source("tone.vout_mv", CHAIN) == "chain, tia, accouple extracted"
+    assert datasheet.source("tia_loop.dm_pm_deg", {"tia": "extracted", "postamp": "schematic"}) == "tia extracted"
+    assert datasheet.source("pa_loop.cm_pm_deg", {"postamp": "schematic"}) == "schematic"
+    assert datasheet.source("tone.vout_mv", {"tia": "schematic"}) == "chain, schematic"
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.source("tone.vout_mv", None)
+        datasheet.source("tone.vout_mv", {})
     with pytest.raises(datasheet.DatasheetError):
-        datasheet.source("other.figure", "extracted")
+        datasheet.source("other.figure", CHAIN)
+
+
+def test_bench_netlists_from_cells_files(tmp_path):
+    folder = tmp_path / "spec" / "coupler" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* The cells of bench coupler\n* accouple, extracted by Magic\n"
+                                        ".subckt accouple a b\n* inner\n.ends\n* postamp\n.subckt postamp c\n.ends\n")
+    found = datasheet.bench_netlists(str(tmp_path), "coupler", {})
+    assert found == {"accouple": "extracted", "postamp": "schematic"}
+    assert datasheet.bench_netlists(str(tmp_path), "lin", {}) == {}
+
+
+def test_bench_netlists_of_a_command_bench(tmp_path):
+    config = {"bench": [{"name": "tia_loop", "command": "x", "cell": ["tia", "postamp"]}],
+              "cell": [{"name": "tia", "layout": "build/gds/tia.gds"}]}
+    assert datasheet.bench_netlists(str(tmp_path), "tia_loop", config) == {}
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "tia.spice").write_text("")
+    assert datasheet.bench_netlists(str(tmp_path), "tia_loop", config) == {"tia": "extracted", "postamp": "schematic"}
+
+
+def test_view_sentence():
+    cells = [{"name": "tia", "parasitics": "c"}, {"name": "accouple", "parasitics": "c"}]
+    text = datasheet.view_sentence(CHAIN, cells)
+    assert text.startswith("The tia, accouple are simulated as extracted layout (capacitance only), and the "
+                           "postamp, bias as schematics")
+    assert datasheet.view_sentence({"tia": "schematic"}, cells).startswith("Every block is a schematic")
+    assert datasheet.view_sentence({}, cells).startswith("The run says nothing")
 
 
 def test_folder_point():
