@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed twice before and during the first cut, by reading only, and the landed chain
 once more before its corners were closed (T1, T2) and when its loop gains were plotted for the
-datasheet (T3). Each case below is a fault
+datasheet (T3). The chain as it stood at the end of the specification was reviewed again before the
+couplers, the Gilbert cell and the LO driver were drawn (U1 to U4), and the plan for the drawn blocks,
+step recovery and the output filter was reviewed by reading (B3 and B5 here; B1, B2 and B4 belong to
+step recovery and the output filter, which are not built yet). Each case below is a fault
 that was worked through the plan with numbers and held. The fix went into the plan or the circuit, and the
 test or run named keeps it covered. Results of those runs are in the project notes titled Design review coverage.
 
@@ -104,3 +107,46 @@ test or run named keeps it covered. Results of those runs are in the project not
        ground or at VDDA come back. The loop reader's comment says how such a loop is read, with a test.
      - Row pa_cm_recover (bench pa_kick, each gain, both rails, every corner); row pa_cm_pm;
        tests/test_loop.py.
+   * - U1
+     - The whole chain has no operating point at fs, 3.6 V, -40 C ('Transient op failed' in lin at
+       35 dB), and ``make crossings`` ran block benches only, so it never saw this.
+     - high
+     - In the decks: the transient aid makes ngspice go straight to gmin stepping (noopiter), which
+       converges at all fifteen corners; the AC decks keep the plain Newton solve first.
+     - ``make crossings`` runs the tone bench and lin at 35 dB at every corner of
+       corners/crossings.toml (doc/crossings.md).
+   * - U2
+     - A chain deck with other tone steps stopped on 'timestep too small' at the SETTLE release edge at
+       ff_cold with the sign-off's deck options, so the release-edge mends were not shown to hold.
+     - medium
+     - Stress runs with random release phases and tone steps; see the record for what they found.
+     - ``make stress``: 48 chain decks with seeded random release phases, gains and steps up to twice
+       the band top, at ff_cold, ss_cold and fs_cold_3v6 (doc/stress.md).
+   * - U3
+     - The band bench's lower edge was said to be set by the operating-point chokes at tt and the cold
+       corners, and the datasheet printed it as the chain's.
+     - medium
+     - The 1e12 H chokes never acted (a later file redefined their value to 1e30 H); one AC aid now
+       holds one value, and the band bench prints each coupler's corner in place.
+     - Row band_low and the band bench's ``edge_over_couplers`` at every corner and gain.
+   * - U4
+     - The README's two commands fail on a fresh machine ('No module named pytest', 'No module named
+       scipy'); only .ci/run made the virtual environment.
+     - medium
+     - The Makefile makes the virtual environment from requirements.txt and runs every Python step
+       from it; .ci/run calls the same targets.
+     - ``make build chain`` and ``make test`` on a fresh clone with an empty HOME.
+   * - B3
+     - A step detector on C2's coupled nodes would load them: coupler_c2 at 0.963 falls to 0.944 with
+       two comparator gates and a 50 fF branch, and the coupler was to be drawn before the detector.
+     - high
+     - The Gilbert cell brings its split-tail nodes out as ports (sensep, sensen) before it is drawn;
+       nothing is to load or switch on dp and dn.
+     - Row coupler_c2 on the drawn coupler (signoff/accouple.toml and the chain's configuration);
+       the Gilbert cell's LVS with its eleven ports (signoff/gilbert.toml).
+   * - B5
+     - Three more extracted blocks and the new rows of step recovery would take CI past 30 minutes.
+     - medium
+     - One chain transient timed with the four blocks drawn before any new row; solver changes only
+       where the stress runs prove them.
+     - The chain transient's time and CI's time in the README.

@@ -195,6 +195,93 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   moves the feedback and filter resistors' ends onto probe nodes in whichever netlist is simulated, so
   the loops are broken by series sources.
 
+## Chain decks at the crossings, and the set-up
+
+- **No operating point for the whole chain at fs, -40 C** ('Transient op failed' in lin at 35 dB,
+  `signoff sim corners/crossings.toml lin --corner fs_cold_3v6`, and the same at fs_cold_3v0). `make
+  crossings` ran block benches only, so it never met this. The cause lies in the decks, not in the
+  circuit: with a .nodeset on every node at the solution of the same deck, the operating point
+  converges at once, and with no .nodeset at all fs_cold_3v0 converges but tt fails. ngspice first
+  tries a plain Newton solve from the decks' nodesets, which fails at every corner tried (tt, ff_hot,
+  fs -40 C); it then steps gmin from zero volts, and at fs -40 C that failed as well, although it
+  converges when started directly. In op-only copies of lin at 35 dB and of the supply bench's 3.6 V
+  start, the decks as they were failed 4 of 30 points over the fifteen corners of
+  corners/crossings.toml, all at fs -40 C. Fix: `noopiter` in bench/tran_aid.inc, so the transient
+  decks go straight to gmin stepping: 30 of 30. The AC decks stay as they were: with noopiter the band
+  bench's operating point failed or came out wrong at 10 of its 15 corner and gain points, and without
+  it all 15 converge. lin at 35 dB at fs_cold_3v6 then reads 0.1087% from its line and -102.12 dBc.
+  doc/crossings.md has the chain at every corner.
+- **'Timestep too small' at a falling REF edge, ff_cold, mismatch sample 6** (lin at 35 dB with ten
+  samples, `make crossings`, at 470.001 us, naming xchip.xbias.px1), with all four drawn blocks
+  extracted. Not mended; it stays in doc/crossings.md as a miss. The accepted points up to the edge
+  are clean (REF 3.28 V at 470.0002 us, 2.57 V at 470.0006 us, every logic node at its rail); the next
+  step failed, and so did every retry down to a step of 6e-20 s. In scratch copies of that deck run to
+  480 us, reltol=1e-4 and KLU each carried it through and maxord=2 stopped the same way. One case
+  proves no setting, and CI's ten samples run at tt, where all complete, so the decks keep their
+  options. The 48 stress decks at ff_cold, ss_cold and fs_cold_3v6 all completed (doc/stress.md), and
+  so did 24 earlier ones with only the TIA drawn (`python3 scripts/stress.py 8` before the three new
+  layout keys); the deck reported to stop at the release edge at
+  ff_cold was not recorded with its steps and could not be run again.
+- **No operating point in the coupler bench at ss, -40 C with fast resistors and capacitors** once the
+  coupler was drawn (`make crossings`; the same Newton, gmin and source stepping failures as the chain
+  at fs -40 C). Fix: `noopiter` in bench/coupler.sp; op-only copies give the same c1_gain and c2_gain to
+  six digits with and without it at the fourteen other corners, and it converges there too.
+- **THD at the Gilbert input moved from -93.5 to -86.2 dBc worst** (row thd, ff_hot at 25 dB) with the
+  couplers, the Gilbert cell and the LO driver extracted; the limit is -50 dBc. The cause was not
+  looked for.
+- **The band's lower edge was never the chokes'.** bench/op_aid.inc said that its 1e12 H chokes on the
+  pseudo-resistors' middle nodes set the band's lower edge at tt and the cold corners. They did not
+  act at that value: ac_aid.inc, included after it, set the same parameter to 1e30, and ngspice keeps
+  a parameter's last definition. A scratch copy of the band deck with the middle-node chokes really at
+  1e12 H moves the edge at 15 dB from 0.0188 to 0.0314 Hz at tt and from 7.6e-5 to 4.7e-5 Hz at
+  ss_cold. Fix: one AC aid (bench/ac_aid.inc) with one value, 1e30 H, whose comment gives the reason,
+  and the band bench prints each coupler's own corner in place (output over input of C1 and of C2 in
+  the chain) and the edge that the two make together. In scratch copies the edge at 15 dB is the same
+  at 1e27, 1e30 and 1e33 H (tt, ss_cold, ff_cold). In `signoff run signoff/hokpilot.toml` the band's
+  edge over the couplers' two-pole edge (`edge_over_couplers`) is 0.999 to 1.002 at 15 and 25 dB at
+  every corner, and 0.971 to 0.988 at 35 dB, where the band's upper edge (273 kHz at ss_hot, the
+  lowest ratio) already lowers the 50 kHz reading that the edge is taken from. Before the coupler was
+  drawn, the merged aid gave the datasheet's earlier edges to the last digit (1.8773e-05 kHz at tt,
+  0.003311 kHz at ff_hot, 15 dB), so the printed edge had always been the couplers'. The coupler bench's own C1 corner differs from
+  C1's in place at the cold corners (9.1e-5 against 2.3e-5 Hz at ss_cold): that bench drives C1 from
+  ideal sources into a post-amp with ideal bias. At tt and the hot corners they agree within 0.5%.
+- **The README's two commands failed on a fresh machine**: `make test` on 'No module named pytest' and
+  `make chain` at the model step on 'No module named scipy'. Only .ci/run made the virtual environment.
+  Fix: the Makefile makes it from requirements.txt (with the klayout wheel where the machine's
+  $PYTHON_EXE lacks klayout.db) and puts it first on the PATH for every Python step, the benches'
+  measurement and model commands included; .ci/run calls the same targets.
+
+## Couplers, Gilbert cell and LO driver layout
+
+- **Thick-oxide spacing (TGO.e)** in a trial build of the Gilbert cell: each nmosHV PCell draws its own
+  thick-oxide marker, and devices 1 um apart broke the 0.86 um rule (16 errors). Fix: one marker over
+  each row, as in the TIA. The coupler needed the same over both device rows.
+- **Quad gate contact against a source stub (Metal1 spacing)**: at l = 0.5 um the TIA's gate strap and
+  a centred gate via come within 0.16 um of the source stub beside them (0.18 um needed), found in the
+  floorplan before DRC. Fix: a strap 0.12 um past the contact and the gate via moved 0.11 um off the
+  source.
+- **LO coupled unequally into the Gilbert outputs** in the first extraction: lon to outp 0.467 fF
+  against 0.197 fF to outn, because the LO track nearest the quad saw the outp track and ran unshielded
+  to the cell's edge. Fix: a vss track on either side of the LO pair: 0.21 and 0.16 fF for lon, 0.20
+  and 0.16 fF for lop.
+- **Pair drains coupled unequally into the outputs** (drainn to outp 0.86 fF, to outn 0.38 fF) with all
+  quad units facing one way, so output strips sat beside the other pair's source strips. Fix: the units
+  alternate in direction: 0.41 and 0.38 fF for drainn, 0.40 and 0.38 fF for drainp.
+- **Unequal LO crossings** in the first LO driver floorplan (0.72 and 0.68 ns at ff_cold, extracted):
+  each feedback line kept one track across the cell, and lopdelay's ran beside both signal chains
+  (4.98 fF against 4.53 fF). Fix: the two lines swap tracks at the centre: 5.2 to 5.3 fF each, both
+  crossings 0.72 ns. The extracted delay nodes lengthen the overlap from 0.57 ns (schematic) to
+  0.72 ns at ff_cold, the safe direction; the duty cycle did not move.
+- **C2's transfer is lower with the coupler drawn**: 0.96315 to 0.96008 at ff_cold (coupler bench,
+  row coupler_c2), from 6.6 fF to substrate on each drawn output node and 1.8 fF between the two top
+  plates. The top level's 50 fF estimate on each coupled node is kept, since those nets run between
+  blocks, so about 8 fF of the coupler's own output wiring is counted twice there, on the safe side.
+- **The Gilbert tail margin probed devices that an extraction renames.** bench gilbert_op read Vds and
+  Vdsat of xs1 and xs2 through @ probes, which do not exist in an extracted netlist. Fix: Vds at the
+  new sense ports and Vdsat from two bench sinks of the same size, whose gate and drain follow ib and
+  the sense ports through controlled sources, so they load nothing. On the schematic both ways give
+  315.22 mV at tt and 273.01 mV at ss_cold, point by point within 2e-12 mV.
+
 ## Model, SNR estimate and datasheet
 
 - **A noise spectrum written from the wrong plot.** The model's post-amp deck ran three .noise analyses
