@@ -159,12 +159,12 @@ def netlist(run):
     return "-"
 
 
-def execute(config, run):
-    process = subprocess.Popen(command(config, run), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                               text=True)
+def simulate(line, timeout=TIMEOUT_S):
+    """signoff's output and exit code; the code is None after a time-out."""
+    process = subprocess.Popen(line, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     try:
-        text, _ = process.communicate(timeout=TIMEOUT_S)
-        returncode = process.returncode
+        text, _ = process.communicate(timeout=timeout)
+        return text, process.returncode
     except subprocess.TimeoutExpired:
         # signoff starts each ngspice in a session of its own: end them by id, then signoff
         for pid in descendants(process.pid):
@@ -174,7 +174,11 @@ def execute(config, run):
                 pass
         process.kill()
         text, _ = process.communicate()
-        returncode = None
+        return text, None
+
+
+def execute(config, run):
+    text, returncode = simulate(command(config, run))
     os.makedirs(os.path.join(ROOT, folder(run)), exist_ok=True)
     with open(os.path.join(ROOT, folder(run), "crossings.log"), "w") as handle:
         handle.write(text)

@@ -9,11 +9,9 @@ import concurrent.futures
 import os
 import random
 import re
-import signal
-import subprocess
 import sys
 
-from crossings import ROOT, descendants
+from crossings import ROOT, simulate
 
 CONFIG = "corners/crossings.toml"
 DOCUMENT = "doc/stress.md"
@@ -92,18 +90,8 @@ def logs(case):
 
 
 def execute(case):
-    process = subprocess.Popen(command(case), cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    try:
-        output, _ = process.communicate(timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        # signoff starts each ngspice in a session of its own: end them by id, then signoff
-        for pid in descendants(process.pid):
-            try:
-                os.kill(pid, signal.SIGKILL)
-            except ProcessLookupError:
-                pass
-        process.kill()
-        process.communicate()
+    output, returncode = simulate(command(case), TIMEOUT_S)
+    if returncode is None:
         return False, f"timed out after {TIMEOUT_S} s"
     os.makedirs(os.path.join(ROOT, folder(case)), exist_ok=True)
     with open(os.path.join(ROOT, folder(case), "stress.log"), "w") as handle:
