@@ -276,6 +276,11 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   row coupler_c2), from 6.6 fF to substrate on each drawn output node and 1.8 fF between the two top
   plates. The top level's 50 fF estimate on each coupled node is kept, since those nets run between
   blocks, so about 8 fF of the coupler's own output wiring is counted twice there, on the safe side.
+- **The model's planted fault went uncaught once the Gilbert cell was drawn** (gilbert_rdeg_short: no
+  item of spec:model_gilbert went from pass to fail). Cause: it shortened the degeneration resistor in
+  the schematic only, and the benches now simulate the cell's extraction. Fix: the patch makes the same
+  slip in the schematic and the layout, as a designer who entered the wrong length would, and the fault
+  redraws the GDS; the patched copy passes LVS and DRC, so only the rows see it.
 - **The Gilbert tail margin probed devices that an extraction renames.** bench gilbert_op read Vds and
   Vdsat of xs1 and xs2 through @ probes, which do not exist in an extracted netlist. Fix: Vds at the
   new sense ports and Vdsat from two bench sinks of the same size, whose gate and drain follow ib and
