@@ -4,8 +4,9 @@ hokpilot is a pilot-tone receiver for an optical transceiver, on IHP SG13G2 with
 rhigh resistors and cap_cmim. It takes the current of a monitor photodiode (1 uA DC, 4 pF) and gives a DC
 voltage proportional to the amplitude of its 50 kHz dither tone, linear from 2 to 200 nA peak-to-peak in
 three gain bands, from one 3.0 to 3.6 V supply and -40 to 85 C. Every block is a hand-written SPICE
-subcircuit. In this release the TIA with its feedback network is drawn (layout/tia.py) and its extracted
-netlist stands in the chain; the other blocks are schematics with estimated wire loads.
+subcircuit. In this release the TIA with its feedback network, the couplers, the Gilbert cell and the LO
+driver are drawn (layout/), and their extracted netlists stand in every bench that holds them; the
+post-amplifier and the bias block are schematics, with estimated wire loads on the nets between blocks.
 
 ```
  IIN ─┬──────┐ tp  ┌────────┐ ap  ┌──────────────────┐ pp  ┌────────┐ dp  ┌─────────┐ OUTP
@@ -21,67 +22,73 @@ netlist stands in the chain; the other blocks are schematics with estimated wire
 ## Results
 
 From `signoff run signoff/hokpilot.toml` in `.ci/run` on a clean clone (the configuration's spec table,
-verdict SIGNOFF PASS: 35 rows of 35, 3 planted faults of 3), at the five corners of the specification (tt
-3.3 V 27 C; ss 3.0 V 85 C and -40 C; ff 3.6 V 85 C and -40 C) and 10 fixed-seed mismatch samples at tt.
-The column "simulated" says what each figure comes from: the TIA's extracted layout (capacitance only)
-alone, the whole chain with the extracted TIA and the other blocks as schematics, a block's schematic, or
-the Python model built from block simulations at the same corner (model/chain.py). The SNR row is a
-stretch row, an estimate from .noise of the chain because ngspice has no periodic noise analysis.
-signoff's own table says "met on the schematic" for every row, the extracted TIA's too; its run folders
-show the TIA as "extracted by Magic". doc/datasheet.md gives every figure at every corner.
+verdict SIGNOFF PASS: 35 rows of 35, 3 planted faults of 3, the lock compared), at the five corners of the specification (tt 3.3 V 27 C; ss 3.0 V 85 C and
+-40 C; ff 3.6 V 85 C and -40 C) and 10 fixed-seed mismatch samples at tt. The column "simulated" says
+what each figure comes from, as the bench's run folder shows it: the whole chain with the drawn blocks
+(tia, accouple, gilbert, lodrv) as their extracted layouts (capacitance only) and the post-amp and bias
+block as schematics; a block bench with the drawn blocks it holds extracted; a schematic alone; or the
+Python model built from block simulations at the same corner (model/chain.py). The SNR row is a stretch
+row, an estimate from .noise of the chain because ngspice has no periodic noise analysis. signoff's own
+table says "met on the schematic" for rows whose benches also hold a schematic block, though their run
+folders show the drawn blocks "extracted by Magic". doc/datasheet.md gives every figure at every corner.
 
 | row | limit | worst | unit | at | simulated | status |
 |---|---|---|---|---|---|---|
-| Power from VDDA, pilot running, no tone (transistors) | at most 1.8 | 1.3335 | mW | tt | chain, TIA extracted | met |
-| Input-referred current noise at 50 kHz, photodiode shot noise excluded (TIA, .noise) | at most 1.5 | 0.78848 | pA/rtHz | ff_hot | TIA extracted | met |
-| TIA differential loop phase margin, 4 pF at each input | at least 55 | 67.27 | deg | ss_cold | TIA extracted | met |
-| TIA common-mode loop phase margin, 4 pF at each input | at least 55 | 69.42 | deg | ff_cold | TIA extracted | met |
-| Post-amplifier differential loop phase margin, each gain | at least 55 | 67.96 | deg | ff_hot gain=15 | schematic | met |
-| Post-amplifier common-mode loop phase margin, each gain | at least 55 | 66.1 | deg | ff_cold gain=15 | schematic | met |
-| Chain lower -3 dB edge, photocurrent to demodulator input, each gain | at most 5 | 0.003311 | kHz | ff_hot gain=15 | chain, TIA extracted | met |
-| Chain upper -3 dB edge, photocurrent to demodulator input, each gain | at least 150 | 272.57 | kHz | ss_hot gain=35 | chain, TIA extracted | met |
-| THD at the demodulator input, tone at the top of the gain band | at most -50 | -93.49 | dBc | ss_cold gain=15 | chain, TIA extracted | met |
-| Demodulated output from its best-fit line, % of reading, band ends and middle | at most 2 | 0.1365 | % | ss_cold gain=35 | chain, TIA extracted | met |
-| Model against transistors, demodulated output at 50 nA pp, 25 dB | at most 3 | 0.2003 | % | tt | model, block runs with TIA extracted | met |
-| SNR at 0.2 nA pp, 10 Hz output bandwidth, shot noise included (model from .noise) | at least 20 | 25.43 | dB | ff_hot | model from .noise, chain with TIA extracted | met (stretch) |
-| Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted (typical) | at least 40, at most 160 | 82.243 | mV | tt | chain, TIA extracted | met |
-| Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted | at least 40, at most 160 | 74.051 | mV | ff_cold | chain, TIA extracted | met |
+| Power from VDDA, pilot running, no tone (transistors) | at most 1.8 | 1.3335 | mW | tt | chain, drawn blocks extracted | met |
+| Input-referred current noise at 50 kHz, photodiode shot noise excluded (TIA, .noise) | at most 1.5 | 0.78848 | pA/rtHz | ff_hot | tia, accouple extracted | met |
+| TIA differential loop phase margin, 4 pF at each input | at least 55 | 64.93 | deg | ss_cold | tia, accouple extracted | met |
+| TIA common-mode loop phase margin, 4 pF at each input | at least 55 | 69.35 | deg | ff_cold | tia, accouple extracted | met |
+| Post-amplifier differential loop phase margin, each gain | at least 55 | 67.75 | deg | ff_hot gain=15 | accouple extracted | met |
+| Post-amplifier common-mode loop phase margin, each gain | at least 55 | 65.92 | deg | ff_cold gain=15 | accouple extracted | met |
+| Chain lower -3 dB edge, photocurrent to demodulator input, each gain | at most 5 | 0.0032924 | kHz | ff_hot gain=15 | chain, drawn blocks extracted | met |
+| Chain upper -3 dB edge, photocurrent to demodulator input, each gain | at least 150 | 272.69 | kHz | ss_hot gain=35 | chain, drawn blocks extracted | met |
+| THD at the demodulator input, tone at the top of the gain band | at most -50 | -86.2 | dBc | ff_hot gain=25 | chain, drawn blocks extracted | met |
+| Demodulated output from its best-fit line, % of reading, band ends and middle | at most 2 | 0.1352 | % | ss_cold gain=35 | chain, drawn blocks extracted | met |
+| Model against transistors, demodulated output at 50 nA pp, 25 dB | at most 3 | 0.2005 | % | tt | model, block runs with the drawn blocks extracted | met |
+| SNR at 0.2 nA pp, 10 Hz output bandwidth, shot noise included (model from .noise) | at least 20 | 25.42 | dB | ff_hot | model from .noise, chain with the drawn blocks extracted | met (stretch) |
+| Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted (typical) | at least 40, at most 160 | 81.906 | mV | tt | chain, drawn blocks extracted | met |
+| Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted | at least 40, at most 160 | 73.739 | mV | ff_cold | chain, drawn blocks extracted | met |
 | Reference settled within 5% after the supply ramp ends, fast and slow ramps | at most 100 | 0.907 | us | ss_hot ramp_us=1 | schematic | met |
 | Reference current after start-up, away from the zero-current state | at least 2 | 7.7702 | uA | ss_cold ramp_us=1 | schematic | met |
-| Linearity at 35 dB over 10 mismatch samples | at most 2 | 0.0903 | % | tt gain=35 sample 6 | chain, TIA extracted | met |
-| THD at 35 dB band top over 10 mismatch samples | at most -50 | -78.37 | dBc | tt gain=35 sample 3 | chain, TIA extracted | met |
-| Post-amp gain at 50 kHz, follower input to output, less 15, 25 or 35 dB (review R1) | at least -1, at most 1 | -0.17842 | dB | ff_hot gain=35 | schematic | met |
-| Post-amp output CM back within 20 mV of its level before, 40 us after both outputs are let go from a rail | at most 20 | 0 | mV | tt gain=15 rail=0 | schematic | met |
-| C1 transfer at 50 kHz into the post-amp input (review R6) | at least 0.95 | 0.96906 |  | ff_hot | schematic | met |
-| C2 transfer at 50 kHz into the Gilbert input (review R6) | at least 0.95 | 0.96315 |  | ff_cold | schematic | met |
-| Gilbert tail sinks, worst Vds - Vdsat over the run (review R3) | at least 100 | 259.48 | mV | ss_hot | schematic | met |
-| LO crossing: both quad gate lines high, shorter of the two crossings (review R5) | at least 0.2 | 0.57 | ns | ff_cold | schematic | met |
-| LO duty cycle (review R5) | at least 45, at most 55 | 50.007 | % | ss_hot | schematic | met |
+| Linearity at 35 dB over 10 mismatch samples | at most 2 | 0.0819 | % | tt gain=35 sample 8 | chain, drawn blocks extracted | met |
+| THD at 35 dB band top over 10 mismatch samples | at most -50 | -80.17 | dBc | tt gain=35 sample 8 | chain, drawn blocks extracted | met |
+| Post-amp gain at 50 kHz, follower input to output, less 15, 25 or 35 dB (review R1) | at least -1, at most 1 | -0.17833 | dB | ff_hot gain=35 | accouple extracted | met |
+| Post-amp output CM back within 20 mV of its level before, 40 us after both outputs are let go from a rail | at most 20 | 0 | mV | tt gain=15 rail=0 | accouple extracted | met |
+| C1 transfer at 50 kHz into the post-amp input (review R6) | at least 0.95 | 0.96594 |  | ff_hot | accouple extracted | met |
+| C2 transfer at 50 kHz into the Gilbert input (review R6) | at least 0.95 | 0.96008 |  | ff_cold | accouple extracted | met |
+| Gilbert tail sinks, worst Vds - Vdsat over the run (review R3) | at least 100 | 259.49 | mV | ss_hot | lodrv, gilbert extracted | met |
+| LO crossing: both quad gate lines high, shorter of the two crossings (review R5) | at least 0.2 | 0.76 | ns | ff_cold | lodrv, gilbert extracted | met |
+| LO duty cycle (review R5) | at least 45, at most 55 | 50.009 | % | ss_hot | lodrv, gilbert extracted | met |
 | Post-amp output CM reference moved by a VDDA drop from 3.6 to 3.0 V | at least -10, at most 10 | -1.318 | mV | ff_hot | schematic | met |
-| Input-referred noise at 50 kHz to the Gilbert input, 35 dB, photodiode shot noise excluded (review R8) | at most 1.5 | 0.94898 | pA/rtHz | ff_hot | chain, TIA extracted | met |
-| Output shift when SETTLE falls at a tone peak, 200 nA pp at 15 dB, % of reading | at most 0.5 | 0.00028618 | % | ff_hot | chain, TIA extracted | met |
-| Output shift when VDDA falls from 3.6 to 3.0 V after settling, 50 nA pp at 25 dB, % of reading | at most 2 | 0.34977 | % | ss_cold | chain, TIA extracted | met |
-| POR releases the couplers at least 40 us before they are checked (review R4) | at least 40 | 84.884 | us | ss_cold ramp_us=1 | chain, TIA extracted | met |
-| Coupled nodes against their references after the POR releases them (review R4) | at most 20 | 1.221 | mV | ff_hot ramp_us=1000 | chain, TIA extracted | met |
-| Tone output after power-up with SETTLE held low, 50 nA pp at 25 dB (review R4) | at least 40, at most 160 | 74.409 | mV | ff_hot ramp_us=1000 | chain, TIA extracted | met |
-| Model: demodulated output from its best-fit line over 16 amplitudes, 20 to 200 nA pp at 15 dB | at most 2 | 0.0858 | % | ss_cold | model, block runs with TIA extracted | met |
-| Model: demodulated output from its best-fit line over 16 amplitudes, 6 to 60 nA pp at 25 dB | at most 2 | 0.0774 | % | ss_cold | model, block runs with TIA extracted | met |
-| Model: demodulated output from its best-fit line over 16 amplitudes, 2 to 20 nA pp at 35 dB | at most 2 | 0.0871 | % | ss_cold | model, block runs with TIA extracted | met |
-| Model: Gilbert conversion gain, output per input peak, within its gain budget of 2.6 +-25% | at least 1.95, at most 3.25 | 2.524 |  | ss_hot | model, block runs with TIA extracted | met |
+| Input-referred noise at 50 kHz to the Gilbert input, 35 dB, photodiode shot noise excluded (review R8) | at most 1.5 | 0.94995 | pA/rtHz | ff_hot | chain, drawn blocks extracted | met |
+| Output shift when SETTLE falls at a tone peak, 200 nA pp at 15 dB, % of reading | at most 0.5 | 0.00027691 | % | ff_hot | chain, drawn blocks extracted | met |
+| Output shift when VDDA falls from 3.6 to 3.0 V after settling, 50 nA pp at 25 dB, % of reading | at most 2 | 0.34913 | % | ss_cold | chain, drawn blocks extracted | met |
+| POR releases the couplers at least 40 us before they are checked (review R4) | at least 40 | 79.997 | us | ss_cold ramp_us=1 | chain, drawn blocks extracted | met |
+| Coupled nodes against their references after the POR releases them (review R4) | at most 20 | 1.196 | mV | ff_hot ramp_us=1000 | chain, drawn blocks extracted | met |
+| Tone output after power-up with SETTLE held low, 50 nA pp at 25 dB (review R4) | at least 40, at most 160 | 74.053 | mV | ff_hot ramp_us=1000 | chain, drawn blocks extracted | met |
+| Model: demodulated output from its best-fit line over 16 amplitudes, 20 to 200 nA pp at 15 dB | at most 2 | 0.0846 | % | ss_cold | model, block runs with the drawn blocks extracted | met |
+| Model: demodulated output from its best-fit line over 16 amplitudes, 6 to 60 nA pp at 25 dB | at most 2 | 0.0763 | % | ss_cold | model, block runs with the drawn blocks extracted | met |
+| Model: demodulated output from its best-fit line over 16 amplitudes, 2 to 20 nA pp at 35 dB | at most 2 | 0.0859 | % | ss_cold | model, block runs with the drawn blocks extracted | met |
+| Model: Gilbert conversion gain, output per input peak, within its gain budget of 2.6 +-25% | at least 1.95, at most 3.25 | 2.532 |  | ss_hot | model, block runs with the drawn blocks extracted | met |
 
-The drawn TIA's own sign-off, `signoff run signoff/tia.toml`, ends SIGNOFF PASS: zero DRC errors, an LVS
-match (30 devices, 7 ports), 912 fF of extracted wiring, the noise row on the extracted TIA at every
-corner (0.788 pA/rtHz worst, ff_hot) and its layout fault caught. doc/design.md holds the chain's levels,
+Each drawn block's own sign-off ends SIGNOFF PASS with zero DRC errors, an LVS match and its row on the
+extracted netlist at every corner: `signoff run signoff/tia.toml` (30 devices, 7 ports, 912 fF of
+wiring, noise 0.788 pA/rtHz worst at ff_hot, its layout fault caught), `signoff/accouple.toml` (8
+devices, 8 ports, 71.6 fF, C2 transfer 0.9601 worst at ff_cold), `signoff/gilbert.toml` (12 devices,
+11 ports, 209.9 fF, tail margin 259.5 mV worst at ss_hot, its crossed-LO layout fault caught) and
+`signoff/lodrv.toml` (28 devices, 5 ports, 30.6 fF, LO crossing 0.72 ns worst at ff_cold). doc/design.md holds the chain's levels,
 bands, error budget and the model; doc/sweeps.md, doc/dynamic_range.md, doc/crossings.md and
 doc/release_phases.md hold the runs outside CI.
 
 ## Commands
 
-    make build chain    # the TIA's GDS, then the chain at typical: tone row, output against amplitude, model
+    make build chain    # every drawn block's GDS, then the chain at typical: tone row, output against amplitude, model
     make test           # the project's tests (measurement code, model, netlist rules)
 
-`make build` draws the TIA into build/gds/tia.gds with `$PYTHON_EXE layout/tia.py` (every bench that holds
-the TIA simulates its extraction, so the chain needs it). `make chain` runs the tone bench, the lin bench
+Both do the whole set-up themselves: the first target makes a virtual environment in build/venv from
+requirements.txt and runs every Python step from it. `make build` draws each drawn block into
+build/gds/ from its script in layout/ (every bench that holds a drawn block simulates its extraction, so
+the chain needs them). `make chain` runs the tone bench, the lin bench
 at 15, 25 and 35 dB and the model bench at tt through `signoff sim`; the model bench prints the model's
 reading of 50 nA pp at 25 dB beside the transistor chain's and their difference, and the table at the end
 is the demodulated output, less the zero-tone output, against the tone amplitude. `make signoff` runs the
@@ -93,10 +100,11 @@ Outside CI, each writing its record in doc/:
 |---|---|---|
 | `make sweeps` | the model's sweep of every band at every corner, beside the chain's lin steps | doc/sweeps.md, doc/sweeps.tsv |
 | `make dynamic-range` | the model's smallest and largest tone at each gain and corner | doc/dynamic_range.md |
-| `make crossings` | each block's shortest benches at the corner crossings, the LO driver at every skewed MOS corner | doc/crossings.md |
+| `make crossings` | each block's shortest benches at the corner crossings, the LO driver at every skewed MOS corner, the chain (tone, lin at 35 dB) at every corner | doc/crossings.md |
+| `make stress` | 48 chain decks with seeded random SETTLE release phases, gains and tone steps at ff_cold, ss_cold and fs_cold_3v6 | doc/stress.md |
 | `make release-phases` | the tone bench with SETTLE falling at other phases | doc/release_phases.md |
 | `make datasheet` | the datasheet's tables and curves from the last `make signoff` and `make sweeps` | doc/datasheet.md, doc/*.png |
-| `make layout-png` | the TIA's layout picture | doc/tia_layout.png |
+| `make layout-png` | a picture of each drawn block | doc/*_layout.png |
 
 ## Tools
 
@@ -104,14 +112,14 @@ Outside CI, each writing its record in doc/:
   the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
   that every failure stands in signoff/pending, which CI prints.
 - ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (signoff loads the kit's models for each corner).
-- Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt); `.ci/run` installs them in a
-  virtual environment.
+- Python 3 with numpy, scipy, matplotlib and pytest (requirements.txt); the Makefile installs them in a
+  virtual environment, build/venv.
 - KLayout's Python module (klayout.db) with the kit's PCell library, run as `$PYTHON_EXE`; where the
-  machine's `$PYTHON_EXE` lacks it, `.ci/run` installs the klayout wheel and psutil in the virtual
+  machine's `$PYTHON_EXE` lacks it, the Makefile installs the klayout wheel and psutil in the virtual
   environment. signoff runs KLayout's DRC deck of the kit and Magic with netgen for LVS and extraction.
 
-`.ci/run` is the CI: it installs what it uses, runs `signoff run` on each configuration in signoff/, prints
-signoff/pending and runs `make test`.
+`.ci/run` is the CI: it installs what it uses, runs `make build`, then `signoff run` on each configuration
+in signoff/ (the chain, and each drawn block alone), prints signoff/pending and runs `make test`.
 
 ## Pins
 
@@ -130,32 +138,54 @@ about 100 us, whatever SETTLE does.
 
 ## Run times
 
-One chain transient of 34 periods (bench lin at 35 dB, ss_cold) takes 171 s on one thread with the
-extracted TIA, against 81 s with the TIA's schematic (`signoff sim signoff/hokpilot.toml lin --corner
-ss_cold --at gain=35 --samples 0`, and the same with `--schematic`, on an idle machine). The extraction's
-448 coupling capacitors cost most of the difference (doc/failures.md); the plan's 120 s a transient is
-not met. The model bench takes about 2.5 minutes at tt, where it also runs the tone deck on the transistor
-chain, and about 1.3 minutes at the other corners. CI as a whole took from 1069 s to 1639 s (17.8 to
-27.3 minutes) over three runs on clean clones with an empty HOME, all sign-off runs and the planted
-faults included (`.ci/run`, 8 cores); in the slowest the chain's spec rows took 1314 s and its faults
-281 s, close to the 30 minutes CI aims at;
-`make sweeps` and `make dynamic-range` together took 14 minutes on 4 cores.
+One chain transient of 34 periods (bench lin at 35 dB, ss_cold) takes 108 s on one thread with the
+four drawn blocks extracted, and took 95 s with only the TIA extracted, both on an idle machine on the
+same day (`signoff sim signoff/hokpilot.toml lin --corner ss_cold --at gain=35 --samples 0 -j 1`, before
+and after the three new layout keys). The previous release recorded 171 s for the TIA-only chain on
+another day. Both are under the plan's 120 s for a chain transient, and far under the 240 s above which
+a faster solver setting would be needed, so the decks keep ngspice's default solver. KLU ran the same
+deck in 70 s, with the top step's reading within 1 ppm, on a loaded machine; it is not used, since no
+stress run has proven it. The model bench takes about 2.5 minutes at tt, where it also runs the tone
+deck on the transistor chain, and about 1.3 minutes at the other corners. `.ci/run` on a clean clone
+with an empty HOME took 1261 s (21.0 minutes, 8 cores) with all five configurations running at once:
+the chain's spec rows took 880 s and its faults 355 s. The last release's three clean-clone runs took
+1069 to 1639 s with the configurations one after another.
+`make sweeps` and `make dynamic-range` together took 14 minutes on 4 cores; `make stress` took about 27
+minutes on 4 cores.
+
+## Layout
+
+Each drawn block is one klayout.db script in layout/, with the kit's PCells; `make layout-png` draws
+these pictures from the GDS that `make build` writes.
+
+| block | matching | picture |
+|---|---|---|
+| tia | common-centroid input pair, interleaved feedback and sense resistors | ![TIA](doc/tia_layout.png) |
+| accouple (C1 and C2) | MIM pair side by side with equal routing, bottom plates driven, pseudo-resistors in one n-well at vcm, outputs mirrored | ![coupler](doc/accouple_layout.png) |
+| gilbert | ABBA lower pair, quad interleaved with shielded LO lines, loads interleaved, degeneration centred under matched sinks | ![Gilbert cell](doc/gilbert_layout.png) |
+| lodrv | lop and lon halves mirrored about the input inverters, feedback lines swapped at the centre | ![LO driver](doc/lodrv_layout.png) |
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | netlist/ | one leaf a file (tia, accouple, postamp, gilbert, lodrv, bias) and the top, hokpilot.sp, with wire loads |
-| layout/ | the TIA's layout script (klayout.db) and the script that draws its picture |
+| layout/ | one layout script a drawn block (klayout.db: tia, accouple, gilbert, lodrv) and the script that draws their pictures |
 | bench/ | ngspice decks, one per figure group; chain.inc holds the photodiode, pins and loads around the top |
 | measure/ | Python measurement code run after decks (loop gain, linearity and THD, settling) and the TIA loop bench's command |
 | model/ | the chain model (chain.py), its bench (bench.py), the noise equations (noise.py) and the SNR estimate's bench (snr.py) |
 | tests/ | pytest tests; tests/cases holds own inputs, tests/faults the planted faults |
-| signoff/ | the configurations (the chain, the drawn TIA), the locked limits and the pending list |
-| corners/ | the corner crossings, a configuration that CI does not run |
+| signoff/ | the configurations (the chain, and each drawn block alone), the locked limits and the pending list |
+| corners/ | the corner crossings and the stress decks' bench, a configuration that CI does not run |
 | doc/ | datasheet and its curves, design note with the error budget and the model, design review record and its coverage, design failures, records of the runs outside CI, layout picture |
-| scripts/ | runs outside CI: corner crossings (with the skewed MOS corners), SETTLE phases, the model's records, the datasheet |
+| scripts/ | runs outside CI: corner crossings (with the skewed MOS corners), stress decks, SETTLE phases, the model's records, the datasheet |
 
 ## Not done yet
 
-Only the TIA is drawn; the other blocks are schematics with estimated wire loads.
+- The post-amplifier and the bias block are schematics. The wire loads on the nets between blocks are
+  estimates; the coupled nodes' 50 fF now counts about 8 fF of the drawn coupler's own output wiring
+  twice, on the safe side.
+- Step recovery with a VALID pin and the on-chip output filter (OFP, OFN, BW) are not built.
+- The chain's lin deck at ff_cold stops on 'timestep too small' at a falling REF edge in one of ten
+  mismatch samples (`make crossings`, doc/crossings.md). It is a listed miss and not mended
+  (doc/failures.md); CI's mismatch samples run at tt, where all ten complete.

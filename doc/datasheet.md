@@ -49,8 +49,8 @@ reading is the output averaged over whole pilot periods.
 
 - **Power-up.** The POR holds both couplers at their references until VDDA is about 2.7 V and the bias
   reference has settled, plus about 100 us, whatever SETTLE does. With a 1 us supply ramp the couplers
-  are released 89.9 us after the ramp ends at tt and 139.0 us after it at ss_cold (bench powerup, por_us,
-  from `signoff run signoff/hokpilot.toml`, chain with TIA extracted). SETTLE may stay low through
+  are released 99.0 us after the ramp ends at tt and 139.0 us after it at ss_cold (bench powerup, por_us,
+  from `signoff run signoff/hokpilot.toml`, chain with the drawn blocks extracted). SETTLE may stay low through
   power-up.
 - **Gain change or light-level step.** Raise SETTLE for at least 2 pilot periods (40 us) after changing
   G1 and G0 or after a step in the photocurrent, so that C2 takes up the post-amplifier's new output

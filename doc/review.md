@@ -2,24 +2,31 @@
 
 Each finding of the plan's review, and each case of the later reviews, is covered by a bench, a row or a
 test. The results below are at tt, from `signoff run signoff/hokpilot.toml` unless a run is named, with
-the TIA as its extracted layout wherever a bench holds it and the other blocks as schematics; results at other corners are in the sign-off report and, where one is not met, in
+the drawn blocks (TIA, couplers, Gilbert cell, LO driver) as their extracted layouts wherever a bench
+holds them and the post-amp and bias as schematics; results at other corners are in the sign-off report and, where one is not met, in
 signoff/pending.
 
 | id | finding | covered by | result at tt |
 |---|---|---|---|
-| R1 | follower gain left out of the gain budget | row pa_gain (pa_loop: follower input to post-amp output at 50 kHz, each gain); rows tone_tt and tone | gain less nominal: -0.0003, -0.003, -0.003 dB at 15, 25, 35 dB; tone 82.2 mV |
+| R1 | follower gain left out of the gain budget | row pa_gain (pa_loop: follower input to post-amp output at 50 kHz, each gain); rows tone_tt and tone | gain less nominal: -0.0003, -0.003, -0.003 dB at 15, 25, 35 dB; tone 81.9 mV |
 | R2 | second supply and 1.2 V logic | tests/test_netlists.py in `make test`: kit devices only in every leaf, top pins VDDA VSS IIN REF G1 G0 SETTLE OUTP OUTN | passes |
-| R3 | Gilbert tail out of headroom at ss_cold | row gilbert_tail (worst Vds - Vdsat of the sinks over a stepped transient, every corner); row lin at ss_cold | 315 mV at tt, 273 mV at ss_cold; lin 0.14% at ss_cold, every gain |
-| R4 | power-up without SETTLE | rows powerup_release, powerup_couple, powerup_tone (from zero, SETTLE low, 1 us and 1 ms ramps, at tt, ss_cold and ff_hot) | released 129 us and 321 us before the check (1 us and 1 ms ramps); coupled nodes within 0.38 and 0.55 mV; tone 82.2 mV |
-| R5 | level shifters at skewed corners | rows lo_overlap and lo_duty (every corner); `make crossings` at mos_sf and mos_fs, 3.0 and 3.6 V, -40 and 85 C (doc/crossings.md) | overlap 0.84 ns, duty 50.005%; skewed corners: overlap 0.64 to 1.1 ns, duty 50.004 to 50.007%, never both low |
-| R6 | coupling caps too small for their node | rows coupler_c1 and coupler_c2 (transfer at 50 kHz into the real load, every corner) | C1 0.973, C2 0.968 |
-| R7 | chain transients do not fit CI | one lin transient timed at ss_cold; the CI time | 171 s on one thread with the extracted TIA, 81 s with its schematic; CI 1069 to 1639 s with the model, SNR and the third fault, three clean-clone runs (README) |
-| R8 | post-amp noise over its budget | row chain_noise (.noise at 35 dB: TIA share, post-amp share and total at 50 kHz, every corner); snr stretch row (bench snr, every corner) | TIA 0.68, rest of the path 0.45, total 0.82 pA/rtHz (`signoff sim ... chain_noise --corner tt`); SNR 26.35 dB at 0.2 nA pp in 10 Hz (`signoff sim ... snr --corner tt`) |
-| S1 | SETTLE released at a tone peak stores the peak on C1 | row release_peak (200 nA pp at 15 dB, tone on through SETTLE, SETTLE falling at a tone peak, against a clean release) | 0% of reading at tt, 0.0003% worst (ff_hot); rst falls at the next rising LO edge |
+| R3 | Gilbert tail out of headroom at ss_cold | row gilbert_tail (worst Vds - Vdsat of the sinks over a stepped transient, every corner); row lin at ss_cold | 315 mV at tt, 273 mV at ss_cold (drawn Gilbert cell); lin 0.135% at ss_cold, every gain |
+| R4 | power-up without SETTLE | rows powerup_release, powerup_couple, powerup_tone (from zero, SETTLE low, 1 us and 1 ms ramps, at tt, ss_cold and ff_hot) | released 120 us and 320 us before the check (1 us and 1 ms ramps); coupled nodes within 0.36 and 0.54 mV; tone 81.9 mV |
+| R5 | level shifters at skewed corners | rows lo_overlap and lo_duty (every corner); `make crossings` at mos_sf and mos_fs, 3.0 and 3.6 V, -40 and 85 C (doc/crossings.md) | overlap 1.13 ns, duty 50.007% (drawn LO driver into the drawn quad); skewed corners in doc/crossings.md, all met, never both low |
+| R6 | coupling caps too small for their node | rows coupler_c1 and coupler_c2 (transfer at 50 kHz into the real load, every corner) | C1 0.970, C2 0.965 (drawn coupler) |
+| R7 | chain transients do not fit CI | one lin transient timed at ss_cold; the CI time | 108 s on one thread with the four drawn blocks extracted, 95 s with the TIA alone (README); CI time in the README |
+| R8 | post-amp noise over its budget | row chain_noise (.noise at 35 dB: TIA share, post-amp share and total at 50 kHz, every corner); snr stretch row (bench snr, every corner) | TIA 0.68, rest of the path 0.46, total 0.82 pA/rtHz; SNR 26.35 dB at 0.2 nA pp in 10 Hz (`signoff sim ... snr --corner tt`) |
+| S1 | SETTLE released at a tone peak stores the peak on C1 | row release_peak (200 nA pp at 15 dB, tone on through SETTLE, SETTLE falling at a tone peak, against a clean release) | 0.0001% of reading at tt, 0.0003% worst (ff_hot); rst falls at the next rising LO edge |
 | S2 | a supply step shifts the Gilbert input CM through C2 | row vcmp_supply (bias_op: vcmp for VDDA 3.6 to 3.0 V, every corner); row supply_step (chain settled at 3.6 V, VDDA falls to 3.0 V, at ss_cold and ff_cold) | vcmp moves -0.90 mV; output shift 0.35% at ss_cold |
-| T1 | TIA benches loaded by a stand-in | rows noise, tia_pm, tia_cm_pm with the TIA loaded by C1 and the post-amp (bench/tia_load.inc), every corner, extracted TIA | noise 0.680 pA/rtHz; DM margin 70.1 deg, CM 72.4 deg (worst 67.3 deg DM at ss_cold, 69.4 deg CM at ff_cold) |
+| T1 | TIA benches loaded by a stand-in | rows noise, tia_pm, tia_cm_pm with the TIA loaded by C1 and the post-amp (bench/tia_load.inc), every corner, extracted TIA | noise 0.680 pA/rtHz; DM margin 68.2 deg, CM 72.3 deg (worst 64.9 deg DM at ss_cold, 69.4 deg CM at ff_cold) |
 | T2 | release edge stopped on 'timestep too small' with a 2% shorter period | `make release-phases` (doc/release_phases.md): SETTLE at 1.1, 1.35, 1.6, 1.9 periods and the short period, tt and ss_cold; rows release_peak and tone | all ten runs complete; 82.243 mV at tt and 90.058 mV at ss_cold at every phase |
-| T3 | post-amp CM path through the ladders unstable alone at 15 and 25 dB | row pa_cm_recover (bench pa_kick: both outputs held at ground or VDDA for 10 us, then let go, each gain, every corner); row pa_cm_pm; tests/test_loop.py | CM back to within 0 mV of its level before at every gain and rail and every corner; CM margin 68.6 deg at 15 dB |
+| T3 | post-amp CM path through the ladders unstable alone at 15 and 25 dB | row pa_cm_recover (bench pa_kick: both outputs held at ground or VDDA for 10 us, then let go, each gain, every corner); row pa_cm_pm; tests/test_loop.py | CM back to within 0 mV of its level before at every gain and rail and every corner; CM margin 68.5 deg at 15 dB |
+| U1 | whole chain without an operating point at fs, 3.6 V, -40 C | `make crossings`: tone and lin at 35 dB at every corner of corners/crossings.toml (doc/crossings.md) | all fifteen corners met; lin at fs_cold_3v6 0.1088% from its line, -88.9 dBc; tone 81.9 mV at tt, 72.6 to 91.2 mV over the crossings |
+| U2 | release edge fragile at ff_cold with the sign-off's deck options | `make stress`: 48 chain decks with seeded random release phases, gains and steps (doc/stress.md); lin with ten mismatch samples at ff_cold in `make crossings` | 48 of 48 decks completed; one of ten mismatch samples at ff_cold stops at a falling REF edge (470 us), a listed miss |
+| U3 | band's lower edge said to be the operating-point chokes' | band bench: each coupler's corner in place and the edge they make together (`edge_over_couplers`), every corner and gain; row band_low | the chokes never acted (redefined to 1e30 H); edge over the couplers' edge 1.001 at 15 dB, 0.982 at 35 dB (0.971 to 1.002 over every corner and gain) |
+| U4 | README's commands fail on a fresh machine | `make build chain` and `make test` on a fresh clone with an empty HOME | on a fresh clone with an empty HOME and no $PYTHON_EXE: the virtual environment made with the klayout wheel, four GDS drawn, tone 81.906 mV, model against chain 0.2005%, 146 tests passed, 6.0 minutes in all |
+| B3 | a step detector would load C2's coupled nodes | row coupler_c2 on the drawn coupler (signoff/accouple.toml and the chain's configuration); the Gilbert cell's LVS with sensep and sensen among its eleven ports (signoff/gilbert.toml) | C2 transfer 0.9654 at tt, 0.9601 worst (ff_cold); LVS match, 12 devices and 11 ports |
+| B5 | new rows would not fit CI | one chain transient timed with the four blocks drawn; CI's time (README) | lin at 35 dB, ss_cold: 108 s on one thread with four blocks extracted, 95 s with the TIA alone; CI 1261 s on a clean clone, all five configurations SIGNOFF PASS |
 
 The review's hand checks (TIA loop, TIA noise at ff_hot, resistor flicker, post-amp bandwidth at 35 dB and
 loop at 15 dB, chain upper edge at ss_hot, THD at 39 mV) are covered by the locked rows tia_pm, noise,
