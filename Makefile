@@ -9,7 +9,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python
 READY := $(VENV)/ready
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-# klayout.db for the layout scripts: the machine's $$PYTHON_EXE where it has it with the kit's
+# klayout.db for the layout scripts: the machine's $PYTHON_EXE where it has it with the kit's
 # PCells' imports, else the klayout wheel in the virtual environment
 LAYOUT_PYTHON = $(shell cat $(VENV)/layout-python)
 
