@@ -77,8 +77,8 @@ wiring, noise 0.788 pA/rtHz worst at ff_hot, its layout fault caught), `signoff/
 devices, 8 ports, 71.6 fF, C2 transfer 0.9601 worst at ff_cold), `signoff/gilbert.toml` (12 devices,
 11 ports, 209.9 fF, tail margin 259.5 mV worst at ss_hot, its crossed-LO layout fault caught) and
 `signoff/lodrv.toml` (28 devices, 5 ports, 30.6 fF, LO crossing 0.72 ns worst at ff_cold). doc/design.md holds the chain's levels,
-bands, error budget and the model; doc/sweeps.md, doc/dynamic_range.md, doc/crossings.md and
-doc/release_phases.md hold the runs outside CI.
+bands, error budget and the model; doc/sweeps.md, doc/dynamic_range.md, doc/crossings.md, doc/stress.md
+and doc/release_phases.md hold the runs outside CI.
 
 ## Commands
 
@@ -148,8 +148,9 @@ deck in 70 s, with the top step's reading within 1 ppm, on a loaded machine; it 
 stress run has proven it. The model bench takes about 2.5 minutes at tt, where it also runs the tone
 deck on the transistor chain, and about 1.3 minutes at the other corners. `.ci/run` on a clean clone
 with an empty HOME took 1261 s (21.0 minutes, 8 cores) with all five configurations running at once:
-the chain's spec rows took 880 s and its faults 355 s. The last release's three clean-clone runs took
-1069 to 1639 s with the configurations one after another.
+the chain's spec rows took 880 s and its faults 355 s. A second run, with the README's two commands
+running in another clone beside it for its first 11 minutes, took 1703 s. The last release's three
+clean-clone runs took 1069 to 1639 s with the configurations one after another.
 `make sweeps` and `make dynamic-range` together took 14 minutes on 4 cores; `make stress` took about 27
 minutes on 4 cores.
 
