@@ -70,17 +70,28 @@ meas tran it avg i(vds) from=310u to=320u
 let tend = time[length(time) - 1]
 let ran = tend gt 319.9u
 * each figure only from the measures it rests on
+* A whole sweep without a trip prints its end, 80 mV, as the threshold: it lies beyond.
 if (dc1.dcp_end gt 79.9m) and (dc1.tp gt 0) and (dc1.tp lt 80m)
   let thr_pos_mv = dc1.tp*1e3
   echo "thr_pos_mv = $&thr_pos_mv"
 else
-  echo "stepdet: trip did not rise for a positive difference up to 80 mV"
+  if dc1.dcp_end gt 79.9m
+    echo "stepdet: trip did not rise for a positive difference up to 80 mV"
+    echo "thr_pos_mv = 80"
+  else
+    echo "stepdet: the positive sweep stopped early"
+  end
 end
 if (dc2.dcn_end lt -79.9m) and (dc2.tn lt 0) and (dc2.tn gt -80m)
   let thr_neg_mv = -dc2.tn*1e3
   echo "thr_neg_mv = $&thr_neg_mv"
 else
-  echo "stepdet: trip did not rise for a negative difference down to -80 mV"
+  if dc2.dcn_end lt -79.9m
+    echo "stepdet: trip did not rise for a negative difference down to -80 mV"
+    echo "thr_neg_mv = 80"
+  else
+    echo "stepdet: the negative sweep stopped early"
+  end
 end
 if ran and (tl gt 260u) and (tl lt 310u) and (it lt 0)
   let latency_us = (tl - 260u)*1e6
