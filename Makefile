@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # PCells' imports, else the klayout wheel in the virtual environment
 LAYOUT_PYTHON = $(shell cat $(VENV)/layout-python)
 
-.PHONY: chain test build layout-png signoff bench crossings stress release-phases sweeps dynamic-range datasheet clean
+.PHONY: chain test build layout-png signoff bench crossings stress recovery release-phases sweeps dynamic-range datasheet clean
 
 # the chain at typical: demodulated output against tone amplitude in each band, and the model
 # against the transistors
@@ -56,6 +56,11 @@ crossings: build
 STRESS_COUNT ?= 16
 stress: build
 	$(PYTHON) scripts/stress.py $(STRESS_COUNT)
+
+# the step-recovery bench at ss_hot, ff_hot and ff_cold, and lin at 25 dB with a 20 and a 100 kHz
+# pilot at tt, ss_cold and ss_hot, outside CI; writes doc/recovery.md
+recovery: build
+	$(PYTHON) scripts/recovery.py
 
 # tone bench with SETTLE at other phases and a 2% short pilot period, tt and ss_cold,
 # outside CI; writes doc/release_phases.md

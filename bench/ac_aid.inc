@@ -17,3 +17,10 @@ lc2mn xchip.xc2.midn xchip.vcmd {choke}
 * With REF static the release flip-flop's slave may settle either way in the operating point.
 * 1 kOhm to ground sets it released; it carries no current once there.
 rhold xchip.xbias.sa 0 1k
+
+* With REF static the missing-REF timer runs out and its hold would keep the couplers in reset. 1 kOhm to ground keeps the timer's capacitor empty, as
+* REF's edges keep it in use; the comparator then reads no lapse.
+rlapse xchip.xbias.lapse 0 1k
+* The step hold's last flip-flop may also settle either way with the clock static; its master is
+* held only by a keeper, and 1 kOhm to ground sets it clear (tripheld low), with no current once there.
+rtripheld xchip.xbias.tripheld_master 0 1k

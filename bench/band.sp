@@ -2,6 +2,7 @@ hokpilot band: photocurrent to the Gilbert input at {gain}
 
 .include bench/chain.inc
 .include bench/ac_aid.inc
+.include bench/load.inc
 
 vdda VDDA 0 {vdd}
 vsettle sets 0 0

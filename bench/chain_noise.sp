@@ -2,6 +2,7 @@ hokpilot chain_noise: input-referred noise at 50 kHz, TIA and the whole path to 
 
 .include bench/chain.inc
 .include bench/ac_aid.inc
+.include bench/load.inc
 
 .param gain = 35
 vdda VDDA 0 {vdd}

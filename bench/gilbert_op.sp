@@ -27,6 +27,10 @@ xg inp inn lop lon outp outn sensep sensen ib vdda 0 gilbert
 * LOAD
 clp outp 0 10p
 cln outn 0 10p
+* the output filter's input resistors, as ofilt draws them; their far ends are the integrator's
+* virtual ground, which carries no difference, so here they meet at one node
+xrfp outp filtersum 0 rhigh w=0.5u l=87.5u b=9
+xrfn outn filtersum 0 rhigh w=0.5u l=87.5u b=9
 * TAIL SINK REPLICAS
 * xs1 and xs2 copied, gate and drain driven by copies of ib and the sense ports so that they load
 * nothing: their vdss is the sinks' own, and their names hold where an extraction renumbers the cell

@@ -31,6 +31,10 @@ xg inp inn lop lon outp outn sensep sensen ib vdda 0 gilbert
 * LOAD
 clp outp 0 10p
 cln outn 0 10p
+* the output filter's input resistors, as ofilt draws them; their far ends are the integrator's
+* virtual ground, which carries no difference, so here they meet at one node
+xrfp outp filtersum 0 rhigh w=0.5u l=87.5u b=9
+xrfn outn filtersum 0 rhigh w=0.5u l=87.5u b=9
 * REF starts low
 .nodeset v(lop)=0 v(lon)={vdd}
 

@@ -49,7 +49,7 @@ cln outn 0 10p
 * too small').
 .option method=gear reltol=1e-4 chgtol=1e-16 cshunt=1e-15
 .control
-save outp outn i(vdd)
+save outp outn i(vdd) vdda xf.sample xf.reset
 tran 5n 190u 0 200n uic
 let vod = v(outp) - v(outn)
 * a failed measure keeps its old value: start every one out of range
@@ -63,6 +63,8 @@ let v0 = 1e9
 let v4 = 1e9
 let v1 = 1e9
 let idd = 1e9
+let tc = -1
+let to = -1
 * GAIN: the held values of a zero period (10-30 us) and of a 100 mV period (50-70 us)
 meas tran held0 avg vod from=32u to=49.5u
 meas tran held1 avg vod from=72u to=89.5u
@@ -79,12 +81,16 @@ meas tran pp2 pp vod from=71.5u to=89.95u
 meas tran v0 avg vod from=72u to=79u
 meas tran v4 avg vod from=152u to=159u
 meas tran v1 avg vod from=172u to=189.5u
+* WINDOW: the integrator holds from the end of the sample to the end of the reset after the 50 us edge
+let half = v(vdda) / 2
+meas tran tc when v(xf.sample)=half fall=1 from=50u
+meas tran to when v(xf.reset)=half fall=1 from=50u
 * SUPPLY CURRENT over two whole periods
 meas tran idd avg i(vdd) from=30u to=70u
 * an aborted run still measures over what it has: check its end
 let tend = time[length(time) - 1]
 let ok = (tend gt 189.9u) and (held0 lt 1e8) and (held1 lt 1e8) and (settled lt 1e8) and (tu gt 50u)
-let ok = ok and (pp1 ge 0) and (pp2 ge 0) and (v0 lt 1e8) and (v4 lt 1e8) and (v1 lt 1e8)
+let ok = ok and (tc gt 50u) and (to gt tc) and (to lt 55u) and (pp1 ge 0) and (pp2 ge 0) and (v0 lt 1e8) and (v4 lt 1e8) and (v1 lt 1e8)
 let ok = ok and (idd lt 0) and (held1 - held0 gt 0.1) and (v1 - v4 lt 0) and (v4 - v0 lt 0)
 if ok
   let gain = (held1 - held0) / 0.1
@@ -104,6 +110,12 @@ if ok
   * the held value the ripple is taken on
   echo "held_mv = $&held_mv"
   echo "idd_ua = $&idd_ua"
+  * the integration window for the chain model: it closes at t_close and opens at t_open after
+  * each rising REF edge
+  let t_close_us = (tc - 50u) * 1e6
+  let t_open_us = (to - 50u) * 1e6
+  echo "t_close_us = $&t_close_us"
+  echo "t_open_us = $&t_open_us"
 else
   echo "ofilt_op: a measure failed, no figures"
 end

@@ -2,6 +2,7 @@ hokpilot power: pilot running, no tone, supply current over whole periods
 
 .include bench/chain.inc
 .include bench/tran_aid.inc
+.include bench/filter.inc
 
 .param gain = 25
 vdda VDDA 0 {vdd}

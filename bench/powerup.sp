@@ -1,6 +1,7 @@
 hokpilot powerup: all-zero start, VDDA ramp of {ramp_us} us, SETTLE held low, then 50 nA at 25 dB
 
 .include bench/chain.inc
+.include bench/load.inc
 
 .param gain = 25
 .param ramp = {ramp_us * 1u}

@@ -2,6 +2,7 @@ hokpilot release: SETTLE falling at a tone peak, 200 nA peak-to-peak at 15 dB
 
 .include bench/chain.inc
 .include bench/tran_aid.inc
+.include bench/load.inc
 
 .param gain = 15
 vdda VDDA 0 {vdd}

@@ -2,6 +2,7 @@ hokpilot snr: noise of the TIA and post-amp at 35 dB at the odd harmonics of 50 
 
 .include bench/chain.inc
 .include bench/ac_aid.inc
+.include bench/load.inc
 
 .param gain = 35
 vdda VDDA 0 {vdd}

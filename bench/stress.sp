@@ -2,6 +2,7 @@ hokpilot stress: SETTLE released at {release_us} us, then tone steps {a1}, {a2},
 
 .include bench/chain.inc
 .include bench/tran_aid.inc
+.include bench/load.inc
 
 vdda VDDA 0 {vdd}
 .param gain = 35

@@ -2,6 +2,7 @@ hokpilot supply: VDDA falls from 3.6 to 3.0 V with the chain settled, 50 nA peak
 
 .include bench/chain.inc
 .include bench/tran_aid.inc
+.include bench/load.inc
 
 .param gain = 25
 vdda VDDA 0 pwl(0 3.6 360u 3.6 370u 3.0)

@@ -2,6 +2,7 @@ hokpilot tone: zero, then 50 nA peak-to-peak at 25 dB
 
 .include bench/chain.inc
 .include bench/tran_aid.inc
+.include bench/load.inc
 
 .param gain = 25
 vdda VDDA 0 {vdd}
@@ -15,7 +16,8 @@ tran 20n 360u 0 50n
 let vout = v(OUTP) - v(OUTN)
 meas tran v0 avg vout from=100u to=200u
 meas tran v1 avg vout from=260u to=360u
-* VDDA power over the zero-tone step, for the datasheet's table at every corner
+* VDDA power over the zero-tone step, for the datasheet's table at every corner: the receiver up to
+* OUTP and OUTN with the output filter's reference current; bench power holds the whole of hokpilot
 meas tran idd avg i(vdda) from=100u to=200u
 meas tran supply avg v(VDDA) from=100u to=200u
 let vout_mv = (v1 - v0) * 1000

@@ -5,8 +5,8 @@ The plan was reviewed twice before and during the first cut, by reading only, an
 once more before its corners were closed (T1, T2) and when its loop gains were plotted for the
 datasheet (T3). The chain as it stood at the end of the specification was reviewed again before the
 couplers, the Gilbert cell and the LO driver were drawn (U1 to U4), and the plan for the drawn blocks,
-step recovery and the output filter was reviewed by reading (B3 and B5 here; B1, B2 and B4 belong to
-step recovery and the output filter, which are not built yet). Each case below is a fault
+step recovery and the output filter was reviewed by reading (B1 to B5). When step recovery and the
+output filter were built, two more cases came up (V1, V2). Each case below is a fault
 that was worked through the plan with numbers and held. The fix went into the plan or the circuit, and the
 test or run named keeps it covered. Results of those runs are in the project notes titled Design review coverage.
 
@@ -136,6 +136,40 @@ test or run named keeps it covered. Results of those runs are in the project not
      - The Makefile makes the virtual environment from requirements.txt and runs every Python step
        from it; .ci/run calls the same targets.
      - ``make build chain`` and ``make test`` on a fresh clone with an empty HOME.
+   * - B1
+     - A detector that compares the instantaneous input difference trips only at its threshold plus the
+       tone's amplitude, so a +200 nA step at 15 dB under a band-top tone leaves 81 to 89 mV of DC at the
+       Gilbert input, never trips, and the reading stays 2.9 to 3.6% low at ss_cold for seconds.
+     - high
+     - Block stepdet: the mean of the Gilbert cell's split-tail difference over about two periods (rhigh
+       and MIM low-pass) into a continuous window comparator, threshold about 40 mV referred to the
+       Gilbert input; its trip joins the couplers' reset request.
+     - Rows step_up_out, step_down_out, step_up_valid, step_down_valid (+-200 nA at 15 and 35 dB, BW
+       low and high, tt and ss_cold; bench steps); rows step_under_out and step_under_quiet (6 nA at
+       35 dB under a band-top tone); rows stepdet_thr_pos and stepdet_thr_neg (bench stepdet, every
+       corner); other corners in ``make recovery`` (doc/recovery.md).
+   * - B2
+     - With BW high the hold is an IIR of 64 periods, so after a reset it would hold a third of the new
+       value when VALID rises; with REF stopped nothing dumps the integrator, which ramps on the
+       unchopped offset and spoils the first reading after REF returns, with VALID high throughout.
+     - high
+     - While VALID is low every dump goes straight onto the hold; a ratiometric missing-REF timer (about
+       65 us) pulls VALID low, resets the couplers and holds the integrator dumped, and REF's return is
+       a release like any other.
+     - Rows step_up_filt, step_down_filt (both BW modes); rows ref_valid_low, ref_return_out,
+       ref_return_filt (REF stopped for 200 us at 15 dB, both BW modes, bench steps); rows bias_timer,
+       bias_timer_high, valid_delay (bench bias_valid, every corner).
+   * - B4
+     - Input resistors of 0.5 to 1 MOhm would lower OUTP - OUTN by 2.7 to 5.2%, unseen by the model's
+       Gilbert bench, and the integrator's inputs swing between vcmp and VDDA - 0.7 V, beyond a PMOS
+       pair's range.
+     - medium
+     - 2.85 MOhm rhigh input resistors (1% at the pins), an NMOS input pair, and the filter's input
+       network in the Gilbert benches that feed the model.
+     - Row model_agree (model bench, whose Gilbert bench carries the filter's input network) and
+       model_filt_agree; row gilbert_tail (bench gilbert_op with the same network); the filter's rows
+       ofilt_iir, ofilt_int_pm, ofilt_int_cm_pm (bench ofilt_op and ofilt_loop at every corner, inputs at
+       the Gilbert output CM and at 3.0 V).
    * - B3
      - A step detector on C2's coupled nodes would load them: coupler_c2 at 0.963 falls to 0.944 with
        two comparator gates and a 50 fF branch, and the coupler was to be drawn before the detector.
@@ -150,3 +184,23 @@ test or run named keeps it covered. Results of those runs are in the project not
      - One chain transient timed with the four blocks drawn before any new row; solver changes only
        where the stress runs prove them.
      - The chain transient's time and CI's time in the README.
+   * - V1
+     - A DC step that lands inside a period is demodulated as chopped DC over the rest of that period,
+       so the period it lands in reads wrong before the detector (about one period of latency) can
+       trip; a step under the threshold is never flagged at all.
+     - medium
+     - None in this release: the step rows put each step on a rising LO edge, and the datasheet states
+       what a step under the threshold costs and that the period holding a step can read wrong. The
+       plan's later fix holds each period's value until the detector has had its latency (review C3).
+     - Rows step_under_out and step_under_filt (the error a step just under the threshold leaves);
+       the datasheet's step-recovery section.
+   * - V2
+     - The output filter in every chain transient multiplied a chain transient's run time (tone deck at
+       25 dB: 2.4 times with the filter in place against the receiver up to OUTP and OUTN), and its two
+       long-gate inverters on RC ramps stopped transients with NaN iterates.
+     - medium
+     - Benches that read OUTP, OUTN or VALID alone hold the receiver up to OUTP and OUTN (hokpilot_afe)
+       with the filter's input network as its load; the filter's own rows hold the whole receiver; the
+       inverters have 0.45 um gates.
+     - Model bench at tt (model_agree and model_filt_agree on the whole receiver);
+       tests/test_netlists.py (the filter's bench include wires ofilt as the top does); doc/failures.md.

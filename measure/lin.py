@@ -4,9 +4,14 @@ import os
 import numpy as np
 
 from common import MeasureError, command, read_columns, run_folder
+import periods
 
 TONE_HZ = 50e3
 HARMONICS = 9
+# the deck's sequence in periods: zero from the release at 2, then 8 periods a step, twice the top last
+STEP_STARTS = (2, 10, 18, 26, 34)
+STEP_PERIODS = 8
+OVERLOAD_END = 39
 
 
 def proportional_error(amplitude, reading):
@@ -56,16 +61,27 @@ def harmonic_distortion_dbc(time, value, frequency=TONE_HZ, harmonics=HARMONICS)
     return 20 * math.log10(distortion / fundamental)
 
 
+def overload_resets(time, rst, period):
+    """Rising edges of rst over the twice-the-top step at the end of the sequence."""
+    overload = (time > STEP_STARTS[4] * period) & (time <= OVERLOAD_END * period)
+    return len(periods.rising_edges(time[overload], rst[overload]))
+
+
 def main(argv):
     folder = run_folder(argv)
     # lin_steps.txt: tone in nA peak-to-peak, averaged output in uV; the zero-tone step first
     steps = read_columns(os.path.join(folder, "lin_steps.txt"), 2, least_rows=3)
+    if len(steps) != len(STEP_STARTS) - 1:
+        raise MeasureError(f"lin_steps.txt holds {len(steps)} steps, {len(STEP_STARTS) - 1} expected")
     error, slope = proportional_error(steps[:, 0], steps[:, 1])
+    period = float(read_columns(os.path.join(folder, "lin_period.txt"), 1)[0, 0])
     wave = read_columns(os.path.join(folder, "lin_wave.txt"), 2, least_rows=64)
-    thd = harmonic_distortion_dbc(wave[:, 0], wave[:, 1])
+    thd = harmonic_distortion_dbc(wave[:, 0], wave[:, 1], frequency=1 / period)
+    time, wave = periods.read_wave(os.path.join(folder, "lin_reset.txt"), ["rst"])
     print(f"err_pct = {error:.4f}")
     print(f"slope_mv_per_na = {slope / 1000:.6f}")
     print(f"thd_dbc = {thd:.2f}")
+    print(f"ov_resets = {overload_resets(time, wave['rst'], period)}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from chain import BANDS, GAINS, ROOT, Chain, Gilbert, Response, Spectrum, TONE_HZ
+from chain import BANDS, GAINS, ROOT, Chain, Filter, Gilbert, Response, Spectrum, TONE_HZ
 from common import MeasureError, command, inline_deck, leaf_cells, printed_figures, run_folder, run_ngspice
 import noise
 
@@ -46,6 +46,16 @@ def gilbert_cell(folder, leaves, params):
     return cell, cell.fit_error_pct(amplitude, output), amplitude
 
 
+FILTER = ["gain", "iir_periods", "t_open_us", "t_close_us"]
+
+
+def output_filter(folder, leaves):
+    """The output filter's gain, window and IIR at this corner, from its own transient."""
+    figures = printed_figures(simulate(folder, leaves, "ofilt_op", "chain model: output filter"), FILTER)
+    share = 1.0 - np.exp(-1.0 / figures["iir_periods"])
+    return Filter(figures["gain"], figures["t_open_us"] * 1e-6, figures["t_close_us"] * 1e-6, share)
+
+
 OUTPUTS = ["front_zt.txt", "front_c1.txt", "front_noise.txt"] + [
     f"post{kind}_{g}.txt" for g in GAINS for kind in ("", "_c2", "_noise")
 ]
@@ -66,7 +76,8 @@ def build(folder, leaves):
     in_tia = Spectrum.read(os.path.join(folder, "front_noise.txt"))
     en_post = {g: Spectrum.read(os.path.join(folder, f"post_noise_{g}.txt")) for g in GAINS}
     gilbert, fit_pct, steps = gilbert_cell(folder, leaves, params)
-    return Chain(zt, c1, post, c2, gilbert, in_tia, en_post), fit_pct, steps
+    ofilt = output_filter(folder, leaves)
+    return Chain(zt, c1, post, c2, gilbert, in_tia, en_post, ofilt), fit_pct, steps
 
 
 def smallest_tone(chain, gain):
@@ -79,10 +90,35 @@ def smallest_tone(chain, gain):
     return noise.smallest_tone(equivalent, BANDWIDTH_HZ, phase=phase)
 
 
+# The compared case runs bench tone on the whole receiver: the output filter in place of its load,
+# and OFP - OFN read as an ADC would, mid-period, in the zero-tone step and at the end.
+LOAD_INCLUDE = ".include bench/load.inc"
+FILTER_INCLUDE = ".include bench/filter.inc"
+FILTER_READING = """let vfilt = v(OFP) - v(OFN)
+meas tran f0 find vfilt at=190u
+meas tran f1 find vfilt at=350u
+let vfilt_mv = (f1 - f0) * 1000
+echo "vfilt_mv = $&vfilt_mv"
+"""
+
+
+def whole_tone_deck(folder):
+    with open(deck("tone.sp")) as handle:
+        text = handle.read()
+    if text.count(LOAD_INCLUDE) != 1 or text.count(".endc") != 1:
+        raise MeasureError("bench/tone.sp: expected one load include and one .endc")
+    path = os.path.join(folder, "tone_whole.sp")
+    with open(path, "w") as handle:
+        handle.write(text.replace(LOAD_INCLUDE, FILTER_INCLUDE).replace(".endc", FILTER_READING + ".endc"))
+    return path
+
+
 def chain_reading(folder, leaves):
-    """The transistor chain's own reading of the compared case, from the tone deck."""
-    log = simulate(folder, leaves, "tone", "chain model: transistor chain, 50 nA pp at 25 dB")
-    return printed_figures(log, ["vout_mv"])["vout_mv"]
+    """The whole receiver's readings of the compared case, OUTP - OUTN and OFP - OFN."""
+    body = inline_deck(whole_tone_deck(folder), leaves)
+    log = run_ngspice(folder, "tone", "chain model: whole receiver, 50 nA pp at 25 dB", body)
+    figures = printed_figures(log, ["vout_mv", "vfilt_mv"])
+    return figures["vout_mv"], figures["vfilt_mv"]
 
 
 def main(argv):
@@ -93,6 +129,7 @@ def main(argv):
     leaves = leaf_cells()
     chain, fit_pct, steps = build(folder, leaves)
     vout_mv = chain.output(AGREE_IPP, AGREE_GAIN) * 1e3
+    vfilt_mv = chain.filtered_output(AGREE_IPP, AGREE_GAIN) * 1e3
 
     # BLOCKS
     print(f"zt_kohm = {abs(chain.zt.at(TONE_HZ)) / 1e3:.4f}")
@@ -109,6 +146,10 @@ def main(argv):
     for g in GAINS:
         print(f"phase_{g}_deg = {np.degrees(np.angle(chain.transfer(g))):.3f}")
     print(f"in_pa = {chain.input_noise(35, TONE_HZ) * 1e12:.4f}")
+    print(f"filt_gain = {chain.filter.gain:.5f}")
+    print(f"iir_periods = {chain.filter.iir_periods():.3f}")
+    print(f"filt_bw_hz = {chain.filter.noise_bandwidth_hz(iir=False):.1f}")
+    print(f"iir_bw_hz = {chain.filter.noise_bandwidth_hz():.2f}")
 
     # SWEEPS AND DYNAMIC RANGE
     rows = []
@@ -132,10 +173,13 @@ def main(argv):
 
     # AGREEMENT
     print(f"vout_mv = {vout_mv:.4f}")
+    print(f"vfilt_mv = {vfilt_mv:.4f}")
     if corner == TYPICAL:
-        chain_mv = chain_reading(folder, leaves)
+        chain_mv, chain_filt_mv = chain_reading(folder, leaves)
         print(f"chain_mv = {chain_mv:.4f}")
         print(f"err_pct = {abs(vout_mv - chain_mv) / abs(chain_mv) * 100:.4f}")
+        print(f"chain_filt_mv = {chain_filt_mv:.4f}")
+        print(f"filt_err_pct = {abs(vfilt_mv - chain_filt_mv) / abs(chain_filt_mv) * 100:.4f}")
     else:
         print(f"model: the transistor chain is compared at {TYPICAL} only, not at {corner}")
 

@@ -100,6 +100,28 @@ def period_mean(function, duty):
     return total / (2 * math.pi)
 
 
+def window_mean(function, duty, start, end):
+    """(1/(end - start)) times the integral of s(theta) function(theta) from start to end.
+
+    start and end are angles in radians and may pass 2 pi; s is the LO of period_mean, repeated.
+    """
+    if not end > start:
+        raise MeasureError("the window must end after it starts")
+    cuts = {start, end}
+    for turn in range(math.floor(start / (2 * math.pi)), math.floor(end / (2 * math.pi)) + 1):
+        for edge in (2 * math.pi * turn, 2 * math.pi * (turn + duty)):
+            if start < edge < end:
+                cuts.add(edge)
+    cuts = sorted(cuts)
+    total = 0.0
+    for low, high in zip(cuts[:-1], cuts[1:]):
+        middle = 0.5 * (low + high) % (2 * math.pi)
+        sign = 1.0 if middle < 2 * math.pi * duty else -1.0
+        theta = 0.5 * (high - low) * _NODES + 0.5 * (high + low)
+        total += sign * 0.5 * (high - low) * np.dot(_WEIGHTS, function(theta))
+    return total / (end - start)
+
+
 class Gilbert:
     """Demodulator: out = offset + mean over a period of s(theta) g(v(theta)), g odd.
 
@@ -120,6 +142,10 @@ class Gilbert:
     def output(self, amplitude, phase=0.0):
         """Averaged output for an input amplitude sin(theta + phase), offset included."""
         return self.offset + period_mean(lambda t: self.g(amplitude * np.sin(t + phase)), self.duty)
+
+    def window_output(self, amplitude, phase, start, end):
+        """Mean output over the LO angles start to end for an input amplitude sin(theta + phase)."""
+        return self.offset + window_mean(lambda t: self.g(amplitude * np.sin(t + phase)), self.duty, start, end)
 
     def conversion_gain(self):
         """Small-signal output per input peak for an in-phase tone, k1 (2/pi) sin(pi duty)^2."""
@@ -155,6 +181,39 @@ class Gilbert:
         return float(np.max(np.abs(fitted - tone) / np.abs(tone)) * 100)
 
 
+class Filter:
+    """Output filter: integrates OUTP - OUTN over its window in each period and holds the result.
+
+    gain is the held output per DC input. The window runs from open_s after a rising LO edge, when the
+    integrator leaves reset, to close_s after the next one, when the hold lets go. With BW high the
+    hold is a first-order IIR that takes the share a of each new value.
+    """
+
+    def __init__(self, gain, open_s, close_s, a, period=1 / TONE_HZ):
+        if not 0 <= close_s < open_s < period:
+            raise MeasureError(f"filter window from {open_s} s to {close_s} s after the edge is not inside a period")
+        if not 0 < a < 1:
+            raise MeasureError(f"IIR share {a} is not between 0 and 1")
+        self.gain = float(gain)
+        self.start = 2 * math.pi * open_s / period
+        self.end = 2 * math.pi * (1 + close_s / period)
+        self.a = float(a)
+        self.period = float(period)
+
+    def output(self, gilbert, amplitude, phase=0.0):
+        """Held OFP - OFN for a tone at the Gilbert input, zero-tone output subtracted."""
+        return self.gain * (gilbert.window_output(amplitude, phase, self.start, self.end)
+                            - gilbert.window_output(0.0, 0.0, self.start, self.end))
+
+    def iir_periods(self):
+        return -1.0 / math.log(1.0 - self.a)
+
+    def noise_bandwidth_hz(self, iir=True):
+        """Equivalent noise bandwidth of the held output for white noise at its input."""
+        dump = 1.0 / (2 * self.period)
+        return dump * self.a / (2 - self.a) if iir else dump
+
+
 class Chain:
     """IIN to OUT: TIA, C1, post-amp at a gain, C2, Gilbert cell, averaged over whole periods.
 
@@ -164,7 +223,7 @@ class Chain:
     in_tia (A/rtHz at IIN) and en_post[gain] (V/rtHz at the post-amp input) are the noise.
     """
 
-    def __init__(self, zt, c1, post, c2, gilbert, in_tia=None, en_post=None):
+    def __init__(self, zt, c1, post, c2, gilbert, in_tia=None, en_post=None, filter=None):
         missing = [g for g in GAINS if g not in post or g not in c2]
         if missing:
             raise MeasureError(f"no post-amp response at {missing} dB")
@@ -175,6 +234,7 @@ class Chain:
         self.gilbert = gilbert
         self.in_tia = in_tia
         self.en_post = en_post
+        self.filter = filter
 
     def transfer(self, gain, frequency=TONE_HZ):
         """Photocurrent to the Gilbert input, V/A, complex."""
@@ -188,6 +248,13 @@ class Chain:
         """Averaged output, volts, zero-tone output subtracted."""
         phasor = self.gilbert_input(ipp, gain)
         return self.gilbert.output(abs(phasor), np.angle(phasor)) - self.gilbert.output(0.0)
+
+    def filtered_output(self, ipp, gain):
+        """Held OFP - OFN, volts, zero-tone output subtracted."""
+        if self.filter is None:
+            raise MeasureError("the chain has no output filter")
+        phasor = self.gilbert_input(ipp, gain)
+        return self.filter.output(self.gilbert, abs(phasor), np.angle(phasor))
 
     def sweep(self, gain, low=None, high=None, points=SWEEP_POINTS):
         """Outputs at log-spaced amplitudes (A pp) from low to high, the band's ends by default."""

@@ -4,13 +4,29 @@
 .include gilbert.sp
 .include lodrv.sp
 .include bias.sp
+.include stepdet.sp
+.include ofilt.sp
 
-.subckt hokpilot VDDA VSS IIN REF G1 G0 SETTLE OUTP OUTN
+.subckt hokpilot VDDA VSS IIN REF G1 G0 SETTLE BW OUTP OUTN OFP OFN VALID
+* the receiver up to OUTP and OUTN, with the step detector and VALID
+xafe VDDA VSS IIN REF G1 G0 SETTLE OUTP OUTN VALID lop hold vcmp ib_flt hokpilot_afe
+* the output filter on OUTP and OUTN
+xflt OUTP OUTN lop BW VALID hold OFP OFN vcmp ib_flt VDDA VSS ofilt
+* wire loads of the filter's own pins: 20 fF, as between the blocks below
+cwofp OFP VSS 20f
+cwofn OFN VSS 20f
+.ends hokpilot
+
+* RECEIVER UP TO OUTP AND OUTN
+* Every bench that reads OUTP, OUTN or VALID alone holds this level with the output filter's input
+* network as its load (bench/load.inc); the filter's own benches hold the whole of hokpilot. The four
+* nets after VALID lead to the output filter.
+.subckt hokpilot_afe VDDA VSS IIN REF G1 G0 SETTLE OUTP OUTN VALID lop hold vcmp ib_flt
 
 * BIAS
 * The release flip-flop is clocked by lop, so the REF pin drives one gate. Clocked from REF beside
 * the LO driver, the chain stopped on 'timestep too small' at REF edges at ff_cold and ff_hot.
-xbias lop SETTLE rst ib_tia ib_pa ib_gil vcmt vcm1 vcmp vcmd VDDA VSS bias
+xbias lop SETTLE trip rst VALID hold ib_tia ib_pa ib_gil ib_det ib_flt vcmt vcm1 vcmp vcmd VDDA VSS bias
 
 * SIGNAL PATH
 xtia IIN tp tn vcmt ib_tia VDDA VSS tia
@@ -21,6 +37,9 @@ xgil dp dn lop lon OUTP OUTN sensep sensen ib_gil VDDA VSS gilbert
 
 * LO
 xlo REF lop lon VDDA VSS lodrv
+
+* STEP DETECTOR
+xdet sensep sensen ib_det trip VDDA VSS stepdet
 
 * WIRE LOADS
 * Estimates for the wiring between blocks not yet drawn: 50 fF on the coupled nodes, 20 fF
@@ -46,4 +65,11 @@ cwvcmp vcmp VSS 20f
 cwvcmd vcmd VSS 20f
 cwoutp OUTP VSS 20f
 cwoutn OUTN VSS 20f
-.ends hokpilot
+cwsensep sensep VSS 20f
+cwsensen sensen VSS 20f
+cwtrip trip VSS 20f
+cwhold hold VSS 20f
+cwvalid VALID VSS 20f
+cwibd ib_det VSS 20f
+cwibf ib_flt VSS 20f
+.ends hokpilot_afe

@@ -117,9 +117,11 @@ xt2n lopbuf lopbar vss vss sg13_hv_nmos w=0.5u l=0.45u
 * first delay, sample, 0.5 us: 780 kOhm rppd into 1 pF
 xrt1 lopbuf ramp1 vss rppd w=0.5u l=191u b=7
 xct1 ramp1 vss cap_cmim w=25.8u l=25.8u
-* long gates: little current on the slow ramp
-xt3p delay1bar ramp1 vdda vdda sg13_hv_pmos w=1u l=2u
-xt3n delay1bar ramp1 vss vss sg13_hv_nmos w=0.5u l=2u
+* short gates on the slow ramp: with 2 um gates (for less crowbar current) transients stopped on NaN
+* iterates as this inverter crossed over (bench ofilt_op at reltol 1e-3, chain decks at tt 0.79 us
+* after a rising LO edge); at 0.45 um they run through, for 3.2 uA more supply current at tt
+xt3p delay1bar ramp1 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xt3n delay1bar ramp1 vss vss sg13_hv_nmos w=0.5u l=0.45u
 xt4p delay1 delay1bar vdda vdda sg13_hv_pmos w=1u l=0.45u
 xt4n delay1 delay1bar vss vss sg13_hv_nmos w=0.5u l=0.45u
 * weak inverter into 100 fF: the reset starts 20 ns after the sample has ended at tt
@@ -129,8 +131,9 @@ xct5 delay1late vss cap_cmim w=8u l=8u
 * second delay, reset, 0.3 us: 470 kOhm into 1 pF
 xrt2 delay1 ramp2 vss rppd w=0.5u l=114u b=7
 xct2 ramp2 vss cap_cmim w=25.8u l=25.8u
-xt6p delay2bar ramp2 vdda vdda sg13_hv_pmos w=1u l=2u
-xt6n delay2bar ramp2 vss vss sg13_hv_nmos w=0.5u l=2u
+* short gates on the slow ramp, as in the first delay
+xt6p delay2bar ramp2 vdda vdda sg13_hv_pmos w=1u l=0.45u
+xt6n delay2bar ramp2 vss vss sg13_hv_nmos w=0.5u l=0.45u
 xt7p delay2 delay2bar vdda vdda sg13_hv_pmos w=1u l=0.45u
 xt7n delay2 delay2bar vss vss sg13_hv_nmos w=0.5u l=0.45u
 * sample = lop and not delay1

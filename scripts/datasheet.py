@@ -18,8 +18,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
 from common import MeasureError  # noqa: E402
 from loop import loop_phase_deg, phase_margin, read_sweep  # noqa: E402
+import periods  # noqa: E402
 
-PARTS = ("results", "response", "loops", "noise", "transfer")
+PARTS = ("results", "response", "loops", "noise", "transfer", "steps")
 GAINS = (15, 25, 35)
 COLOURS = {15: "tab:blue", 25: "tab:green", 35: "tab:red"}
 TYPICAL = "tt"
@@ -401,7 +402,35 @@ def read_transfer(run, config, doc):
     return {"bands": bands, "limit": specs["lin"]["max"]}
 
 
-READERS = {"results": read_results, "response": read_response, "loops": read_loops, "noise": read_noise,
+STEPS_GAIN = 35.0
+STEPS_WAVE = ["vout", "vfilt", "lo", "rst", "valid"]
+
+
+def read_steps(run, config, doc):
+    """OUTP - OUTN by whole periods, OFP - OFN and VALID through the +200 nA step at 35 dB, BW low, tt."""
+    names = [c["name"] for c in corners_of(config)]
+    folder = one_folder(bench_folders(run, "steps", names), "steps", TYPICAL, gain=STEPS_GAIN)
+    try:
+        time, wave = periods.read_wave(os.path.join(folder, "steps_wave.txt"), STEPS_WAVE)
+        edges = periods.rising_edges(time, wave["lo"])
+        starts, ends, means = periods.period_means(time, wave["vout"], edges)
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
+    plan = {}
+    with open(os.path.join(folder, "steps_plan.txt")) as handle:
+        for line in handle:
+            words = line.split()
+            if words[:2] == ["step", "up"]:
+                plan["up"] = (float(words[2]), float(words[3]))
+            elif words[:1] == ["period"]:
+                plan["period"] = float(words[1])
+    if set(plan) != {"up", "period"}:
+        raise DatasheetError(f"{folder}: steps_plan.txt names no period or no up step")
+    return {"time": time, "wave": wave, "starts": starts, "ends": ends, "means": means, "plan": plan,
+            "source": source("steps.up_out_err_pct", bench_netlists(run, "steps", config))}
+
+
+READERS = {"steps": read_steps, "results": read_results, "response": read_response, "loops": read_loops, "noise": read_noise,
            "transfer": read_transfer}
 
 
@@ -613,7 +642,39 @@ def draw_transfer(data, path, command):
                  "simulations at tt, and bench lin, chain with TIA extracted.")
 
 
-DRAWERS = {"response": draw_response, "loops": draw_loops, "noise": draw_noise, "transfer": draw_transfer}
+def draw_steps(data, path, command):
+    period = data["plan"]["period"]
+    step, _ = data["plan"]["up"]
+    start, end = step - 3 * period, step + 14 * period
+    time, wave = data["time"], data["wave"]
+    inside = (time >= start) & (time <= end)
+    fig, axes = figure(2, [2, 1])
+    upper, lower = axes[0, 0], axes[1, 0]
+    shown = (data["starts"] >= start) & (data["ends"] <= end)
+    for begin, finish, mean in zip(data["starts"][shown], data["ends"][shown], data["means"][shown]):
+        upper.plot([(begin - step) / period, (finish - step) / period], [mean * 1e3] * 2, color="tab:blue",
+                   linewidth=1.5)
+    upper.plot([], [], color="tab:blue", linewidth=1.5, label="OUTP - OUTN, each period's mean")
+    upper.plot((time[inside] - step) / period, wave["vfilt"][inside] * 1e3 / 4, color="tab:red",
+               linewidth=0.8, label="(OFP - OFN) / 4")
+    upper.set_ylabel("output (mV)")
+    upper.grid(alpha=0.3)
+    upper.legend(fontsize=7, loc="lower right")
+    lower.plot((time[inside] - step) / period, wave["valid"][inside], color="black", linewidth=1.0, label="VALID")
+    lower.plot((time[inside] - step) / period, wave["rst"][inside] * 0.9, color="tab:green", linewidth=0.8,
+               label="couplers' reset")
+    lower.set_ylabel("level (of VDDA)")
+    lower.set_xlabel("periods after the step")
+    lower.legend(fontsize=7, loc="center right")
+    lower.grid(alpha=0.3)
+    save(fig, path)
+    return image("steps.png", "step recovery",
+                 "A +200 nA DC photocurrent step at 35 dB under a 20 nA pp tone, SETTLE low, BW low, tt: the step "
+                 "detector resets the couplers, VALID is low until 5 periods after their release, and both "
+                 f"outputs are back on their reading by then. From {command}, bench steps, {data['source']}.")
+
+
+DRAWERS = {"steps": draw_steps, "response": draw_response, "loops": draw_loops, "noise": draw_noise, "transfer": draw_transfer}
 
 
 # DATASHEET

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 import lin
+import synthetic
 from common import MeasureError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -67,9 +68,33 @@ def test_thd_needs_uniform_samples():
         lin.harmonic_distortion_dbc(time, wave)
 
 
-def write_case(folder, steps, wave):
+AMPLITUDES = [0, 2, 2 * math.sqrt(10), 20]
+P = synthetic.PERIOD
+
+
+def reset_record(reset_in_overload=False):
+    """rst over the lin sequence: high until the release at 2 periods, and once in the overload."""
+    rst = [(0, 2 * P)] + ([(35.3 * P, 37 * P)] if reset_in_overload else [])
+    time, wave = synthetic.record([0.0] * 39, rst=rst)
+    return time, wave
+
+
+def write_case(folder, steps, wave, reset_in_overload=False):
     (folder / "lin_steps.txt").write_text("".join(f"{a} {v}\n" for a, v in steps))
     (folder / "lin_wave.txt").write_text("".join(f" {t:.12e} {v:.12e}\n" for t, v in zip(*wave)))
+    (folder / "lin_period.txt").write_text(f"{P}\n")
+    time, record = reset_record(reset_in_overload)
+    synthetic.write_wave(folder / "lin_reset.txt", time, record, ["rst"])
+
+
+def test_release_before_the_overload_is_not_counted():
+    time, wave = reset_record()
+    assert lin.overload_resets(time, wave["rst"], P) == 0
+
+
+def test_reset_in_the_overload_is_counted():
+    time, wave = reset_record(reset_in_overload=True)
+    assert lin.overload_resets(time, wave["rst"], P) == 1
 
 
 def run(folder):
@@ -78,12 +103,26 @@ def run(folder):
 
 
 def test_command_prints_figures(tmp_path):
-    write_case(tmp_path, [(0, 5), (1, 6), (2, 7.5)], sampled(0.01))
+    write_case(tmp_path, [(a, 5 + 5 * a) for a in AMPLITUDES], sampled(0.01))
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert abs(float(figures["err_pct"]) - 20.0) < 1e-3
+    assert float(figures["err_pct"]) < 1e-6
     assert abs(float(figures["thd_dbc"]) + 40.0) < 0.01
+    assert figures["ov_resets"] == "0"
+
+
+def test_command_counts_a_reset_in_the_overload(tmp_path):
+    write_case(tmp_path, [(a, 5 + 5 * a) for a in AMPLITUDES], sampled(0.01), reset_in_overload=True)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "ov_resets = 1" in result.stdout.splitlines()
+
+
+def test_command_fails_without_reset_record(tmp_path):
+    write_case(tmp_path, [(0, 5), (1, 6), (2, 7.5), (3, 9)], sampled(0.01))
+    os.remove(tmp_path / "lin_reset.txt")
+    assert run(tmp_path).returncode != 0
 
 
 def test_command_fails_without_wave(tmp_path):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from chain import BANDS, Chain, Gilbert, Response, Spectrum, period_mean
+from chain import BANDS, Chain, Filter, Gilbert, Response, Spectrum, period_mean, window_mean
 from common import MeasureError, printed_figures
 
 FREQUENCY = np.geomspace(1, 1e7, 141)
@@ -151,3 +151,61 @@ def test_printed_figures():
         printed_figures("duty = nan\n", ["duty"])
     with pytest.raises(MeasureError):
         printed_figures("duty = 0.5x\n", ["duty"])
+
+
+# OUTPUT FILTER
+def test_window_mean_of_a_whole_period_is_the_period_mean():
+    for duty in (0.5, 0.45):
+        whole = period_mean(lambda t: np.sin(t) ** 3 + 0.3, duty)
+        assert window_mean(lambda t: np.sin(t) ** 3 + 0.3, duty, 0.4, 0.4 + 2 * math.pi) == pytest.approx(whole, rel=1e-12)
+
+
+def test_window_mean_by_hand():
+    # sin over [pi/2, 3 pi/2] with the LO high to pi and low after: (1 + 1) / pi
+    assert window_mean(np.sin, 0.5, math.pi / 2, 3 * math.pi / 2) == pytest.approx(2 / math.pi, rel=1e-12)
+    # a window that starts after the rising edge and ends past the next one
+    assert window_mean(np.ones_like, 0.5, 0.5, 2 * math.pi + 0.25) == pytest.approx(
+        (math.pi - 0.5 - math.pi + 0.25) / (2 * math.pi - 0.25), rel=1e-12)
+    with pytest.raises(MeasureError):
+        window_mean(np.sin, 0.5, 1.0, 1.0)
+
+
+def test_filter_gain_window_and_iir():
+    cell = Gilbert([2.0], 1e-3, 0.5, (1,))
+    whole = Filter(4.0, 1e-9, 0.0, 1 / 64)
+    # a window of nearly the whole period gives gain times the period average
+    assert whole.output(cell, 0.01) == pytest.approx(4.0 * 2.0 * 0.01 * 2 / math.pi, rel=2e-4)
+    # leaving out the first 1 us after the rising edge, where the wave is small, reads high
+    short = Filter(4.0, 1e-6, 0.0, 1 / 64)
+    assert short.output(cell, 0.01) > whole.output(cell, 0.01)
+    # in quadrature the whole period reads nothing, and the window reads the missed part's
+    # opposite: 4 x 2 x 0.01 x sin(theta) / (2 pi - theta), theta = pi / 10
+    assert abs(whole.output(cell, 0.01, -math.pi / 2)) < 1e-5
+    theta = math.pi / 10
+    assert short.output(cell, 0.01, -math.pi / 2) == pytest.approx(0.08 * math.sin(theta) / (2 * math.pi - theta), rel=1e-9)
+    assert whole.iir_periods() == pytest.approx(63.5, abs=0.01)
+    assert whole.noise_bandwidth_hz() == pytest.approx(25e3 / 127, rel=1e-9)
+    assert whole.noise_bandwidth_hz(iir=False) == pytest.approx(25e3, rel=1e-12)
+    with pytest.raises(MeasureError):
+        Filter(4.0, 0.5e-6, 1e-6, 1 / 64)
+    with pytest.raises(MeasureError):
+        Filter(4.0, 1e-6, 0.0, 1.5)
+
+
+def test_whole_receiver_tone_deck(tmp_path, monkeypatch):
+    import bench
+
+    path = bench.whole_tone_deck(str(tmp_path))
+    text = open(path).read()
+    assert bench.FILTER_INCLUDE in text and bench.LOAD_INCLUDE not in text
+    assert text.index('echo "vfilt_mv') < text.index(".endc")
+
+
+def test_whole_receiver_tone_deck_refuses_an_unknown_deck(tmp_path, monkeypatch):
+    import bench
+
+    garbled = tmp_path / "tone.sp"
+    garbled.write_text("title\n.include bench/chain.inc\n.control\ntran 1n 1u\n.endc\n")
+    monkeypatch.setattr(bench, "deck", lambda name: str(garbled))
+    with pytest.raises(MeasureError):
+        bench.whole_tone_deck(str(tmp_path))

@@ -5,9 +5,9 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "netlist")
-LEAVES = ["tia", "accouple", "postamp", "gilbert", "lodrv", "bias"]
+LEAVES = ["tia", "accouple", "postamp", "gilbert", "lodrv", "bias", "stepdet", "ofilt"]
 KIT = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "cap_cmim"}
-TOP_PINS = ["VDDA", "VSS", "IIN", "REF", "G1", "G0", "SETTLE", "OUTP", "OUTN"]
+TOP_PINS = ["VDDA", "VSS", "IIN", "REF", "G1", "G0", "SETTLE", "BW", "OUTP", "OUTN", "OFP", "OFN", "VALID"]
 
 
 def logical_lines(path):
@@ -66,23 +66,48 @@ def test_leaf_holds_kit_devices_only(leaf):
     assert leaf_problems(os.path.join(NETLIST, f"{leaf}.sp"), leaf) == []
 
 
-def test_top_has_one_supply_and_only_leaves_and_wire_loads():
-    cells = subcircuits(os.path.join(NETLIST, "hokpilot.sp"))
-    assert list(cells) == ["hokpilot"]
-    pins, elements = cells["hokpilot"]
-    assert pins == TOP_PINS
-    used = set()
+AFE_PINS = ["VDDA", "VSS", "IIN", "REF", "G1", "G0", "SETTLE", "OUTP", "OUTN", "VALID",
+            "lop", "hold", "vcmp", "ib_flt"]
+
+
+def level_parts(elements, allowed):
+    """The cells that a level instantiates; anything else in it must be a wire load to VSS in fF."""
+    used = []
     for words in elements:
         kind = words[0][0].lower()
         if kind == "x":
             target = instance_target(words)
-            assert target in LEAVES, f"top: {' '.join(words)}"
-            assert not any(w.lower().startswith("m=") for w in words), f"top: m= on {target}"
-            used.add(target)
+            assert target in allowed, f"{' '.join(words)}"
+            assert not any(w.lower().startswith("m=") for w in words), f"m= on {target}"
+            used.append(target)
         else:
-            assert kind == "c" and words[2] == "VSS", f"top: {' '.join(words)} is not a wire load"
-            assert re.fullmatch(r"[0-9.]+f", words[3]), f"top: wire load {words[3]} not in fF"
-    assert used == set(LEAVES)
+            assert kind == "c" and words[2] == "VSS", f"{' '.join(words)} is not a wire load"
+            assert re.fullmatch(r"[0-9.]+f", words[3]), f"wire load {words[3]} not in fF"
+    return used
+
+
+def test_top_has_one_supply_and_only_leaves_and_wire_loads():
+    cells = subcircuits(os.path.join(NETLIST, "hokpilot.sp"))
+    assert list(cells) == ["hokpilot", "hokpilot_afe"]
+    pins, elements = cells["hokpilot"]
+    assert pins == TOP_PINS
+    assert sorted(level_parts(elements, ["hokpilot_afe", "ofilt"])) == ["hokpilot_afe", "ofilt"]
+    pins, elements = cells["hokpilot_afe"]
+    assert pins == AFE_PINS
+    used = level_parts(elements, LEAVES)
+    assert set(used) | {"ofilt"} == set(LEAVES) and "ofilt" not in used
+
+
+def test_filter_include_wires_the_filter_as_the_top_does():
+    """bench/filter.inc puts ofilt on bench/chain.inc's receiver: the same instance and pin loads."""
+    _, elements = subcircuits(os.path.join(NETLIST, "hokpilot.sp"))["hokpilot"]
+    top = [" ".join(words).replace("VSS", "0") for words in elements if instance_target(words) != "hokpilot_afe"]
+    bench = [line for line in logical_lines(os.path.join(ROOT, "bench", "filter.inc"))
+             if line.split()[0].lower() in ("xflt", "cwofp", "cwofn")]
+    assert bench == top
+    chain = [line for line in logical_lines(os.path.join(ROOT, "bench", "chain.inc")) if line.startswith("xchip ")]
+    afe = next(words for words in elements if instance_target(words) == "hokpilot_afe")
+    assert chain == [" ".join(["xchip"] + afe[1:]).replace("VSS", "0")]
 
 
 @pytest.mark.parametrize("case, count", [("leaf_ideal_resistor.sp", 1), ("leaf_other_kit.sp", 2)])

@@ -205,13 +205,16 @@ def test_ac_and_noise_transfers_must_agree():
 
 # DECK
 def test_deck_holds_the_chain_without_leaves():
-    body = inline_deck(snr.DECK, {"tia", "accouple", "postamp", "gilbert", "lodrv", "bias"})
+    leaves = {"tia", "accouple", "postamp", "gilbert", "lodrv", "bias", "stepdet", "ofilt"}
+    body = inline_deck(snr.DECK, leaves)
     assert "netlist/" not in body.replace("* netlist/hokpilot.sp", "")
-    assert "xchip VDDA 0 IIN REF G1 G0 SETTLE OUTP OUTN hokpilot" in body
+    assert "xchip VDDA 0 IIN REF G1 G0 SETTLE OUTP OUTN VALID lop hold vcmp ib_flt hokpilot_afe" in body
+    assert "xrfp OUTP filtersum 0 rhigh" in body
     assert "cpd IIN 0 4p" in body
     assert "lc2p xchip.dp xchip.vcmd {choke}" in body
     assert ".param gain = 35" in body
-    assert ".subckt hokpilot" in body and ".subckt tia" not in body
+    assert ".subckt hokpilot " in body and ".subckt hokpilot_afe " in body
+    assert not any(f".subckt {leaf} " in body for leaf in leaves)
 
 
 def test_missing_bench_include_fails(tmp_path):

@@ -1,0 +1,127 @@
+"""usage: python3 scripts/recovery.py [--again]
+
+Runs, outside CI, the step-recovery bench (steps) and the output filter's bench (filt) at the
+three sign-off corners that CI leaves out, and the lin and filt benches at 25 dB with a 20 kHz and a
+100 kHz pilot at tt and ss_cold, through signoff sim, and writes doc/recovery.md; exits 1 if any run failed or missed a row. --again takes each run that has a log
+from the last one and simulates only those without.
+"""
+import concurrent.futures
+import os
+import sys
+
+from crossings import ROOT, judge, simulate
+
+CONFIG = "signoff/hokpilot.toml"
+DOCUMENT = "doc/recovery.md"
+PARALLEL = int(os.environ.get("RECOVERY_JOBS", "4"))
+
+STEP_FIGURES = ["up_out_err_pct", "up_filt_err_pct", "up_valid_periods", "down_out_err_pct",
+                "down_filt_err_pct", "down_valid_periods"]
+CASES = []
+for corner in ["ss_hot", "ff_hot", "ff_cold"]:
+    for gain, extra in ((15, ["ref_low_periods", "ref_out_err_pct", "ref_filt_err_pct"]),
+                        (35, ["under_out_err_pct", "under_filt_err_pct", "under_resets"])):
+        CASES.append({"bench": "steps", "corner": corner, "at": {"gain": gain},
+                      "figures": STEP_FIGURES + extra})
+FILTER_FIGURES = ["filt_err_pct", "filt_ripple_pct", "filt_settle_pct"]
+for corner in ["ss_hot", "ff_hot", "ff_cold"]:
+    CASES.append({"bench": "filt", "corner": corner, "at": {"gain": 25}, "figures": FILTER_FIGURES})
+for pilot in (20, 100):
+    for corner in ["tt", "ss_cold"]:
+        CASES.append({"bench": "lin", "corner": corner, "at": {"gain": 25, "pilot_khz": pilot},
+                      "figures": ["err_pct", "thd_dbc", "ov_resets"]})
+        CASES.append({"bench": "filt", "corner": corner, "at": {"gain": 25, "pilot_khz": pilot},
+                      "figures": FILTER_FIGURES})
+
+
+def name(case):
+    return case["corner"] + "".join(f"-{key}{value}" for key, value in case["at"].items())
+
+
+def folder(case):
+    return os.path.join("build", "signoff", "recovery", case["bench"], name(case))
+
+
+def command(case):
+    line = ["signoff", "sim", CONFIG, case["bench"], "--corner", case["corner"], "-j", "1", "--samples", "0",
+            "--out", folder(case)]
+    for key, value in case["at"].items():
+        line += ["--at", f"{key}={value}"]
+    return line
+
+
+def execute(case):
+    # no time limit: the 20 kHz runs of the whole receiver take most of an hour on a loaded machine
+    text, returncode = simulate(command(case), timeout=None)
+    os.makedirs(os.path.join(ROOT, folder(case)), exist_ok=True)
+    with open(os.path.join(ROOT, folder(case), "recovery.log"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(ROOT, folder(case), "recovery.exit"), "w") as handle:
+        handle.write(f"{returncode}\n")
+    return judge(case, returncode, text)
+
+
+def earlier(case):
+    path = os.path.join(ROOT, folder(case), "recovery.log")
+    if not os.path.isfile(path):
+        return None
+    with open(path) as handle:
+        text = handle.read()
+    with open(os.path.join(ROOT, folder(case), "recovery.exit")) as handle:
+        word = handle.read().strip()
+    return judge(case, None if word == "None" else int(word), text)
+
+
+def document(table):
+    lines = [
+        "# Step recovery and pilot range",
+        "",
+        "CI runs the step-recovery bench (bench/steps.sp) and the output filter's bench (bench/filt.sp) at tt",
+        "and ss_cold only. Here they run at the other three sign-off corners (steps at 15 and 35 dB, filt at",
+        "25 dB),",
+        "and the lin and filt benches run at 25 dB with the pilot at 20 kHz and at 100 kHz at tt and ss_cold.",
+        "Every figure comes from `signoff sim`",
+        "on the sign-off configuration, with the drawn blocks as their extracted layouts; the verdict quotes",
+        "its rows, whose limits are the configuration's. A run that failed, printed no figure or missed a",
+        "row is marked FAILED. Each run's deck and log are under build/signoff/recovery/.",
+        "",
+        "The table was made by",
+        "",
+        "    make recovery    # python3 scripts/recovery.py",
+        "",
+        "| bench | corner | at | figures | verdict |",
+        "|---|---|---|---|---|",
+    ]
+    for case, shown, verdict in table:
+        at = " ".join(f"{key}={value}" for key, value in case["at"].items())
+        lines.append(f"| {case['bench']} | {case['corner']} | {at} | {shown} | {verdict} |")
+    failed = sum(1 for *_, verdict in table if verdict.startswith("FAILED"))
+    lines += ["", f"{len(table)} runs, {failed} failed.", ""]
+    return "\n".join(lines)
+
+
+def main(argv):
+    again = "--again" in argv
+    if len([word for word in argv[1:] if word != "--again"]):
+        print(__doc__, file=sys.stderr)
+        return 2
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        kept = [earlier(case) if again else None for case in CASES]
+        futures = [pool.submit(lambda result: result, result) if result else pool.submit(execute, case)
+                   for case, result in zip(CASES, kept)]
+        table = []
+        for case, future in zip(CASES, futures):
+            shown, verdict, _ = future.result()
+            table.append((case, shown, verdict))
+            print(f"{case['bench']} {name(case)}: {verdict}", flush=True)
+    with open(os.path.join(ROOT, DOCUMENT), "w") as handle:
+        handle.write(document(table))
+    failed = [row for row in table if row[2].startswith("FAILED")]
+    if failed:
+        print(f"recovery: {len(failed)} of {len(table)} runs failed, see {DOCUMENT}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

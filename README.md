@@ -6,17 +6,22 @@ voltage proportional to the amplitude of its 50 kHz dither tone, linear from 2 t
 three gain bands, from one 3.0 to 3.6 V supply and -40 to 85 C. Every block is a hand-written SPICE
 subcircuit. In this release the TIA with its feedback network, the couplers, the Gilbert cell and the LO
 driver are drawn (layout/), and their extracted netlists stand in every bench that holds them; the
-post-amplifier and the bias block are schematics, with estimated wire loads on the nets between blocks.
+post-amplifier, the bias block (with the VALID logic), the step detector and the output filter are
+schematics, with estimated wire loads on the nets between blocks. A step detector resets the couplers
+after a DC light step and a VALID pin says when a reading counts; an output filter (OFP, OFN, BW)
+holds each period's average, or an IIR of it, for an ADC.
 
 ```
- IIN ─┬──────┐ tp  ┌────────┐ ap  ┌──────────────────┐ pp  ┌────────┐ dp  ┌─────────┐ OUTP
- PD   │ tia  ├────►│accouple├────►│ postamp          ├────►│accouple├────►│ gilbert ├─────►
- 4 pF │ FD   │ tn  │ C1     │ an  │ followers, OTA,  │ pn  │ C2     │ dn  │ split   │ OUTN
- 1 uA │ 80k  ├────►│ + rst  ├────►│ 15/25/35 dB      ├────►│ + rst  ├────►│ tail    ├─────►
-      └──────┘     └───▲────┘     └──▲───────────▲───┘     └───▲────┘     └────▲────┘
-             vcmt      │ vcm1        │ vcmp   G1 G0            │ vcmd          │ lop lon
- bias: 10 uA constant-gm reference, start-up, POR, replicas for vcm1 and vcmd, rst = SETTLE or POR,
-       released at a rising LO edge          lodrv: REF ─► make-before-break LO for the quad
+ IIN ─┬──────┐ tp  ┌────────┐ ap  ┌──────────────────┐ pp  ┌────────┐ dp  ┌─────────┐ OUTP ┌───────┐ OFP
+ PD   │ tia  ├────►│accouple├────►│ postamp          ├────►│accouple├────►│ gilbert ├──┬──►│ ofilt ├────►
+ 4 pF │ FD   │ tn  │ C1     │ an  │ followers, OTA,  │ pn  │ C2     │ dn  │ split   │ OUTN │ int,  │ OFN
+ 1 uA │ 80k  ├────►│ + rst  ├────►│ 15/25/35 dB      ├────►│ + rst  ├────►│ tail    ├──┴──►│ hold  ├────►
+      └──────┘     └───▲────┘     └──▲───────────▲───┘     └───▲────┘     └──┬─▲────┘      └──▲──▲─┘ BW
+             vcmt      │ vcm1        │ vcmp   G1 G0            │ vcmd  sense │ │ lop lon      │  │
+                                                                    stepdet ◄┘ │      lop, hold┘  │ VALID
+ bias: constant-gm reference, start-up, POR, replicas for vcm1 and vcmd; rst = SETTLE, POR, a trip of
+       the step detector (held 2 periods) or REF missing, released at a rising LO edge; VALID low while
+       rst and 5 periods after          lodrv: REF ─► make-before-break LO for the quad
 ```
 
 ## Results
@@ -129,8 +134,16 @@ in signoff/ (the chain, and each drawn block alone), prints signoff/pending and 
 | IIN | in | about 1.0 V | photodiode cathode (anode at VSS); photocurrent flows out of IIN |
 | REF | in | VDDA CMOS | pilot reference, 50 kHz, high while the photocurrent is above its mean |
 | G1 G0 | in | VDDA CMOS | gain: 00 15 dB, 01 25 dB, 1x 35 dB |
-| SETTLE | in | VDDA CMOS | high: both couplers held at their references. Hold at least 2 periods after a gain or light-level step; the output is valid 5 periods after release. REF must run for the release |
+| SETTLE | in | VDDA CMOS | high: both couplers held at their references. Hold at least 2 periods after a gain change; VALID rises 5 periods after the release. REF must run for the release |
+| BW | in | VDDA CMOS | output filter mode: low, OFP - OFN holds the last whole period's average; high, a first-order IIR of those averages, a = 1/64 (about 64 periods). Latched while LO is high |
 | OUTP OUTN | out | about VDDA - 0.7 V | V(OUTP) - V(OUTN) rises with the in-phase tone; the benches load each pin with 10 pF |
+| OFP OFN | out | about vcmp, 1.4 to 1.6 V | the output filter: V(OFP) - V(OFN) is about 3.9 times the whole-period average of V(OUTP) - V(OUTN) at 50 kHz, updated within 1 us after each rising REF edge and held between; 10 pF each |
+| VALID | out | VDDA CMOS | high when a reading counts: low while the couplers are reset (SETTLE, POR, a DC light step seen by the step detector) and for 5 periods after their release, and low while REF is missing |
+
+The firmware reads either output while VALID is high and subtracts the zero-tone reading of the same gain;
+doc/datasheet.md gives the whole sequence. A DC photocurrent step that puts more than about 40 mV of DC
+at the Gilbert input trips the step detector, which resets the couplers as SETTLE would, so the firmware
+need not know that the light moved: it waits for VALID.
 
 The couplers are released at the first rising LO edge after SETTLE falls and the POR is done, so C1 stores
 no tone. At power-up the POR holds them until VDDA is about 2.7 V and the reference has settled, plus
@@ -186,7 +199,8 @@ these pictures from the GDS that `make build` writes.
 - The post-amplifier and the bias block are schematics. The wire loads on the nets between blocks are
   estimates; the coupled nodes' 50 fF now counts about 8 fF of the drawn coupler's own output wiring
   twice, on the safe side.
-- Step recovery with a VALID pin and the on-chip output filter (OFP, OFN, BW) are not built.
+- The step detector, the output filter and the bias block with its VALID logic are schematics; they are
+  to be drawn with the receiver's assembly.
 - The chain's lin deck at ff_cold stops on 'timestep too small' at a falling REF edge in one of ten
   mismatch samples (`make crossings`, doc/crossings.md). It is a listed miss and not mended
   (doc/failures.md); CI's mismatch samples run at tt, where all ten complete.

@@ -35,7 +35,10 @@ The top cell is `hokpilot` in netlist/hokpilot.sp, with its pins in this order.
 | REF | in | VDDA CMOS | pilot reference, 50 kHz, high while the photocurrent is above its mean |
 | G1, G0 | in | VDDA CMOS | gain: 00 is 15 dB, 01 is 25 dB, 1x is 35 dB |
 | SETTLE | in | VDDA CMOS | high holds both couplers at their references |
+| BW | in | VDDA CMOS | output filter mode: low, OFP - OFN holds the last period's average; high, a first-order IIR of those averages (a = 1/64) |
 | OUTP, OUTN | out | about VDDA - 0.7 V | V(OUTP) - V(OUTN) rises with the in-phase tone |
+| OFP, OFN | out | about vcmp, 1.4 to 1.6 V | V(OFP) - V(OFN): the output filter's held reading, about 3.9 times the whole-period average of V(OUTP) - V(OUTN) at 50 kHz |
+| VALID | out | VDDA CMOS | high when the outputs may be read |
 
 The IIN level is the TIA's output common mode, vcmt, which the feedback resistors carry to the input. It
 is 1.03 V at tt and 0.97 to 1.10 V over the five corners (bench bias_op, vcmt_v, from `signoff run
@@ -44,20 +47,38 @@ cell's rppd loads. No bench prints it.
 
 ## Firmware sequence
 
-The firmware drives G1, G0 and SETTLE and reads V(OUTP) - V(OUTN). There is no output filter, so the
-reading is the output averaged over whole pilot periods.
+The firmware drives G1, G0, SETTLE and BW and reads VALID and either V(OFP) - V(OFN) (the output filter)
+or V(OUTP) - V(OUTN) averaged over whole pilot periods. Either reading counts only while VALID is high,
+and the zero-tone reading of the same gain is subtracted from it.
 
 - **Power-up.** The POR holds both couplers at their references until VDDA is about 2.7 V and the bias
   reference has settled, plus about 100 us, whatever SETTLE does. With a 1 us supply ramp the couplers
   are released 99.0 us after the ramp ends at tt and 139.0 us after it at ss_cold (bench powerup, por_us,
-  from `signoff run signoff/hokpilot.toml`, chain with the drawn blocks extracted). SETTLE may stay low through
-  power-up.
-- **Gain change or light-level step.** Raise SETTLE for at least 2 pilot periods (40 us) after changing
-  G1 and G0 or after a step in the photocurrent, so that C2 takes up the post-amplifier's new output
-  offset while its reset switch is closed.
-- **Release.** The couplers are released at the first rising LO edge after SETTLE falls and the POR is
-  done, so C1 stores no tone. REF must run for the release to happen. The output is valid 5 pilot periods
-  (100 us) after the release.
+  from `signoff run signoff/hokpilot.toml`, chain with the drawn blocks extracted). SETTLE may stay low
+  through power-up; VALID rises 5 periods after the release.
+- **Gain change.** Raise SETTLE for at least 2 pilot periods (40 us) after changing G1 and G0, so that C2
+  takes up the post-amplifier's new output offset while its reset switch is closed. VALID is low while
+  SETTLE holds the couplers and for 5 periods after their release.
+- **Light-level step.** A DC photocurrent step that puts more than about 40 mV of DC at the Gilbert
+  input (about 10 nA at 35 dB, 30 nA at 25 dB, 100 nA at 15 dB) trips the step detector: the couplers
+  are reset for 2 periods, released at a rising LO edge, and VALID is low from the trip until 5 periods
+  after the release. The firmware need not know that the light moved; it waits for VALID. A smaller step
+  is not flagged and leaves an error in the reading (see Step recovery below).
+- **Release.** The couplers are released at the first rising LO edge after SETTLE falls (or after the
+  POR or a step reset) and the POR is done, so C1 stores no tone. REF must run for the release to
+  happen.
+- **REF missing.** With no rising LO edge for about 64 us at tt (52 to 78 us over the corners, bench
+  bias_valid), VALID falls, the couplers are held in reset and the output filter's integrator is held
+  dumped. When REF runs again, the couplers are released at its second rising edge and VALID rises 5
+  periods later.
+- **Reading the output filter.** OFP - OFN is updated in the first microsecond after each rising REF edge
+  (sampled in 0.5 us, then the integrator is dumped in 0.3 us; bench ofilt_op) and held between updates:
+  an ADC may sample it at any other time. With BW low it holds the average of V(OUTP) - V(OUTN) over the
+  last whole period, times the filter's gain (about T / (Rin Cint): 3.9 at 50 kHz, about 10 at 20 kHz and
+  2 at 100 kHz); with BW high each update moves the held value 1/64 of the way to the new period's
+  value, a time constant of about 64 periods. While VALID is low every update is written whole, so the
+  IIR starts from a fresh value when VALID rises. BW may change at any time; it is latched while LO is
+  high, so that no update is split.
 
 ## Operating conditions
 
@@ -183,6 +204,11 @@ Input-referred current noise at tt, photodiode shot noise drawn as a line. From 
 
 Output less the zero-tone output at tt, model lines and chain points, with the 2% band about the model's line. From the sweep record doc/sweeps.tsv (`make sweeps`): the model on block simulations at tt, and bench lin, chain with TIA extracted.
 <!-- end transfer -->
+
+## Step recovery
+
+<!-- steps: generated by scripts/datasheet.py -->
+<!-- end steps -->
 
 ## Layout
 

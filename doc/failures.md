@@ -318,3 +318,63 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   margin; it now says how it is read, with a test. A latch of the CM at a rail is what such a path could
   do at power-up, so bench pa_kick holds both outputs at ground or VDDA for 10 us and row pa_cm_recover
   checks that the CM comes back (it does, to 0 mV, at every gain at ss_cold).
+
+## Step detector, output filter and VALID
+
+- **A detector side that never tripped gave no figure.** With the detector's inputs crossed (the planted
+  fault stepdet_inputs_crossed), the positive-going DC sweep at tt never tripped, the bench printed no
+  threshold for that side, and the row had nothing to fail on. Fix: a whole sweep without a trip prints
+  its end, 80 mV, as the threshold, since the threshold lies beyond it; the fault now fails row
+  stepdet_thr_pos with 80 mV against at most 50 (bench stepdet, tt).
+- **The step meant to stay under the threshold tripped the detector.** An 8 nA DC step at 35 dB with the
+  band-top tone on (bench steps in a scratch run at tt) made VALID fall: the step's 33 mV at the Gilbert
+  input plus about 7 mV of tone ripple through the detector's two-period low-pass reached the 40 mV
+  threshold. Fix in the bench: the under-threshold step is 6 nA (25 mV at tt, 27 mV at ss_cold), which
+  is what 'just under the threshold with a band-top tone' allows; the detector is unchanged.
+- **Newton iterates at NaN in the bias block with its new logic.** bench bias_op stopped on 'timestep
+  too small' near VDDA 0.7 V on its ramp and at REF and SETTLE edges, where ngspice's debug output showed
+  NaN iterates. Fix: the bench floors every node with 10 fF (cshunt), takes the chain decks' trtol=1 and
+  a 0.1 pA current tolerance; startup takes the same.
+- **One 8 mm rppd stopped the solver.** The missing-REF timer's 4.2 MOhm was first one rppd instance;
+  transients stopped on 'timestep too small' during supply ramps at that resistor's internal node. Fix:
+  eight equal pieces in series (netlist/bias.sp), the same resistance.
+- **A latch that flipped in one time step.** The output filter's mode latch, with its keeper at W/L 0.15,
+  flipped as the sample ended in a transient of bench ofilt_op. Fix: a keeper of W/L 0.5 against the
+  write gate's 2.2, on only while the write gate is off.
+- **An rppd in the buffer's feedback stopped transients.** The loop bench's injection point in each
+  output follower was first a small rppd; transients of ofilt_op stopped on 'timestep too small' there.
+  Fix: an always-on transmission gate carries the feedback and the loop bench injects across it.
+- **The chain's transient operating point failed with the output filter in it.** With REF static at t = 0
+  the hold and IIR capacitors hang on open switches, and gmin stepping found no operating point (tone
+  deck, tt). Fix: bench/tran_aid.inc puts them at vcmp through switches that open 0.1 ns into the run,
+  like the pseudo-resistors' middle nodes.
+- **The AC decks lost their operating point.** band, chain_noise and snr at tt: dynamic gmin, true gmin
+  and source stepping all failed with the output filter's nodes at NaN, with 1e30 H chokes across the
+  integrator capacitors and from the hold and IIR capacitors to vcmp, and with none; the filter alone
+  with static inputs failed the same way, and converged in reset with resistors on the hold capacitors.
+  Fix: bench/ac_aid.inc puts 1 GOhm across each integrator capacitor (1/500 of its admittance at
+  50 kHz) and 1 MOhm from each hold and IIR capacitor to vcmp, and holds the missing-REF timer empty and
+  the step hold clear with 1 kOhm each, so that REF's absence in an AC deck resets nothing. band at tt
+  then ran at all three gains: 405, 1279 and 4036 kOhm at 50 kHz, upper edges 2332, 1072 and 337 kHz.
+- **Chain transients stopped as the output filter's delays ran out.** With the filter in the chain,
+  a tone deck at 25 dB with 50 nA pp from the start stopped at 60.79 us on 'timestep too small' with
+  NaN iterates (ngspice's debug output), and the step decks at tt stopped at 60.79 and 80.79 us: each
+  time 0.79 us after a rising LO edge, as the second delay's ramp crossed the inverter after it. Small
+  changes of solver options (rshunt, gmin, pivtol, pivrel) moved the stop but did not cure it;
+  reltol 1e-4 did, for 50% more run time. The filter's own bench at reltol 1e-3 stopped the same way
+  at 70.43 us, as the first delay's inverter crossed over. Cause: the two inverters on the RC ramps had
+  2 um gates, chosen for little crowbar current; PSP's iterates there ran off to NaN. Fix: 0.45 um gates
+  (netlist/ofilt.sp). In scratch copies of the filter's bench at tt, the new filter runs through at
+  reltol 1e-3 (gain 3.9193, IIR 62.75 periods); at the bench's reltol 1e-4 it reads gain 3.9185 and
+  62.77 periods against 3.9191 and 62.74 with 2 um gates, and draws 3.2 uA more (87.2 against 84.0 uA).
+  Both tone decks then ran through 200 us at reltol 1e-3 (81.181 mV at 25 dB, 251.99 mV at 35 dB).
+- **THD at the Gilbert input fell to -49.7 dBc with the new bias block.** Row thd at ss_cold, 35 dB
+  (bench lin, receiver up to OUTP and OUTN): -49.74 dBc against at most -50, where it had been better
+  than -86 dBc. The residual after the fundamental was a 1.26 mV dip at the Gilbert input 0.2 us after
+  each rising LO edge, in the post-amp output too, so it came from the front. Cause: at each rising LO
+  edge the missing-REF timer's restart pulse empties its 10 pF in tens of ns; through the comparator
+  pair's gate overlap that kicked the pair's tail, and the tail sinks, on ngate, carried the kick
+  (0.1 mV) to every mirror, the TIA's current among them, whose change scales with the tone. Tail sinks
+  on a copy of ngate (scratch runs at ss_cold): -91.8 dBc; the restart pulse's own mirror moved there
+  too changed nothing. Fix: the comparator has its own 0.25 uA bias line from pgate, with a diode and
+  0.22 pF (netlist/bias.sp): -91.84 dBc in the same scratch deck.
