@@ -184,6 +184,23 @@ test or run named keeps it covered. Results of those runs are in the project not
      - One chain transient timed with the four blocks drawn before any new row; solver changes only
        where the stress runs prove them.
      - The chain transient's time and CI's time in the README.
+   * - C2
+     - A missing-REF timer charged from the reference current scales with its inverse: 75 us at tt
+       becomes 98 us at ss_cold and 57 us at ff_hot, outside the window of one 20 kHz period (50 us)
+       and four 50 kHz periods (80 us).
+     - medium
+     - The timer is ratiometric: rppd into cap_cmim from VDDA against a divider of VDDA, centred near
+       65 us.
+     - Rows bias_timer and bias_timer_high (bench bias_valid, REF stopping low and high, every corner,
+       52 to 78 us).
+   * - C4
+     - When REF returns, the first dump would find the integrator empty and write zero with VALID high.
+     - medium
+     - REF's absence raises the couplers' reset request, so its return is a release: the couplers are
+       released at a rising LO edge, VALID stays low 5 periods, and dumps go straight onto the hold.
+     - Rows ref_valid_low, ref_return_out and ref_return_filt (bench steps at 15 dB, REF stopped low
+       for 200 us, BW high, tt and ss_cold); row valid_delay (bench bias_valid). REF stopped while high
+       runs in bench bias_valid only (row bias_timer_high), not through the receiver.
    * - V1
      - A DC step that lands inside a period is demodulated as chopped DC over the rest of that period,
        so the period it lands in reads wrong before the detector (about one period of latency) can

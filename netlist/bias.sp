@@ -275,23 +275,20 @@ xlr1 vdda lapse_limit vss rhigh w=0.5u l=150u b=3
 xlr2 lapse_limit divider2 vss rhigh w=0.5u l=150u b=3
 xlr3 divider2 divider1 vss rhigh w=0.5u l=150u b=3
 xlr4 divider1 vss vss rhigh w=0.5u l=150u b=3
-* comparator's own bias line, 0.25 uA: the restart pulse empties lapse in tens of ns at each rising
-* LO edge, and through the pair's gate overlap that kicked the tails; on ngate the kick reached every
-* mirror and, through the TIA's current, the tone: THD at the Gilbert input -49.7 dBc (lin at 35 dB,
-* ss_cold) against -91.8 dBc with the tails on a separate line
-xk0p nlap pgate vdda vdda sg13_hv_pmos w=1u l=16u
-xk0n nlap nlap vss vss sg13_hv_nmos w=1u l=8u
-* 0.22 pF: the kick's fraction of a fC moves nlap by about a mV
-xk0c nlap vss cap_cmim w=12u l=12u
 * comparator: NMOS pair, PMOS mirror, 0.25 uA tail
 xk1 lapse_mirror lapse lapse_tail vss sg13_hv_nmos w=2u l=2u
 xk2 lapse_first lapse_limit lapse_tail vss sg13_hv_nmos w=2u l=2u
 xk3 lapse_mirror lapse_mirror vdda vdda sg13_hv_pmos w=2u l=4u
 xk4 lapse_first lapse_mirror vdda vdda sg13_hv_pmos w=2u l=4u
-xk5 lapse_tail nlap vss vss sg13_hv_nmos w=1u l=8u
+* 0.5 uA tail, on a short gate: with lapse under its limit the first stage starves and this sink
+* sits in deep triode, its whole channel on ngate. The restart pulse empties lapse in tens of ns at
+* each rising LO edge and moves that channel's charge; with 1u/8u (8 um2 of gate) the kick on ngate
+* reached every mirror and, through the TIA's current, the tone: THD at the Gilbert input -49.7 dBc
+* (lin at 35 dB, ss_cold). 1 um2 of gate takes an eighth of that charge.
+xk5 lapse_tail ngate vss vss sg13_hv_nmos w=0.5u l=2u
 * second stage, 0.25 uA
 xk6 lapse_second lapse_first vdda vdda sg13_hv_pmos w=1u l=1u
-xk7 lapse_second nlap vss vss sg13_hv_nmos w=1u l=8u
+xk7 lapse_second ngate vss vss sg13_hv_nmos w=1u l=8u
 * hold = lapse above its limit
 xk8p hold lapse_second vdda vdda sg13_hv_pmos w=2u l=0.5u
 xk8n hold lapse_second vss vss sg13_hv_nmos w=1u l=0.5u

@@ -151,21 +151,23 @@ about 100 us, whatever SETTLE does.
 
 ## Run times
 
-One chain transient of 34 periods (bench lin at 35 dB, ss_cold) takes 108 s on one thread with the
-four drawn blocks extracted, and took 95 s with only the TIA extracted, both on an idle machine on the
-same day (`signoff sim signoff/hokpilot.toml lin --corner ss_cold --at gain=35 --samples 0 -j 1`, before
-and after the three new layout keys). The previous release recorded 171 s for the TIA-only chain on
-another day. Both are under the plan's 120 s for a chain transient, and far under the 240 s above which
-a faster solver setting would be needed, so the decks keep ngspice's default solver. KLU ran the same
-deck in 70 s, with the top step's reading within 1 ppm, on a loaded machine; it is not used, since no
-stress run has proven it. The model bench takes about 2.5 minutes at tt, where it also runs the tone
-deck on the transistor chain, and about 1.3 minutes at the other corners. `.ci/run` on a clean clone
-with an empty HOME took 1261 s (21.0 minutes, 8 cores) with all five configurations running at once:
-the chain's spec rows took 880 s and its faults 355 s. A second run, with the README's two commands
-running in another clone beside it for its first 11 minutes, took 1703 s. The last release's three
-clean-clone runs took 1069 to 1639 s with the configurations one after another.
-`make sweeps` and `make dynamic-range` together took 14 minutes on 4 cores; `make stress` took about 27
-minutes on 4 cores.
+A chain transient now holds the step detector, the bias block's VALID and timer logic and, where a
+bench reads the output filter, the filter itself. Benches that read OUTP, OUTN or VALID alone hold the
+receiver up to OUTP and OUTN (hokpilot_afe) with the filter's input network as its load
+(bench/load.inc); the filter's benches (steps, filt, power, and the model's comparison at tt) hold the
+whole receiver (bench/filter.inc). With the filter's input network as load, a tone deck at 25 dB read
+81.180 mV on OUTP - OUTN against 81.181 mV with the whole filter in place (scratch runs at tt, 50 nA pp,
+120-160 us), and took 118 s for 200 us against 280 s, on a machine running other simulations.
+
+One lin transient of 39 periods (35 dB, ss_cold, receiver up to OUTP and OUTN) took 428 s on one
+thread with about ten other simulations on the 8 cores (`signoff sim signoff/hokpilot.toml lin --corner
+ss_cold --at gain=35 --samples 0 -j 1`), against 108 s before this release's blocks, and the same deck
+on the whole receiver took 975 s. The plan's budget was 120 s a chain transient: the step detector and
+the bias block's logic take the chain from 190 to 404 transistors, and the filter's update events
+about double the time points of each period. The decks keep ngspice's default solver; KLU, which ran
+an earlier chain about 35% faster, is left for the run-time work of the receiver's assembly, with the
+start check and the whole-run comparison the plan asks for first. CI's time is in the closing record of
+the last clean-clone run below.
 
 ## Layout
 

@@ -371,10 +371,12 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
 - **THD at the Gilbert input fell to -49.7 dBc with the new bias block.** Row thd at ss_cold, 35 dB
   (bench lin, receiver up to OUTP and OUTN): -49.74 dBc against at most -50, where it had been better
   than -86 dBc. The residual after the fundamental was a 1.26 mV dip at the Gilbert input 0.2 us after
-  each rising LO edge, in the post-amp output too, so it came from the front. Cause: at each rising LO
-  edge the missing-REF timer's restart pulse empties its 10 pF in tens of ns; through the comparator
-  pair's gate overlap that kicked the pair's tail, and the tail sinks, on ngate, carried the kick
-  (0.1 mV) to every mirror, the TIA's current among them, whose change scales with the tone. Tail sinks
-  on a copy of ngate (scratch runs at ss_cold): -91.8 dBc; the restart pulse's own mirror moved there
-  too changed nothing. Fix: the comparator has its own 0.25 uA bias line from pgate, with a diode and
-  0.22 pF (netlist/bias.sp): -91.84 dBc in the same scratch deck.
+  each rising LO edge, in the post-amp output too, so it came from the front. Cause: with lapse under
+  its limit the timer comparator's first stage starves, and its tail sink (1u/8u, gate on ngate) sits
+  in deep triode with its whole channel under the gate. At each rising LO edge the restart pulse empties
+  lapse in tens of ns, the tail moves, and that channel charge kicked ngate by 0.1 mV, which reached
+  every mirror and, through the TIA's current, the tone. Scratch runs at ss_cold, 35 dB, band top:
+  the comparator's sinks on an ideal copy of ngate gave -91.8 dBc; a separate diode-fed bias line for
+  them did too but left the whole receiver without an operating point (gmin stepping folded near
+  8e-8 S); 0.22 pF on the tail changed nothing (-49.76 dBc). Fix: the tail sink is 0.5u/2u, an eighth
+  of the gate (0.5 uA instead of 0.25): -71.5 dBc, the dip 57 uV.
