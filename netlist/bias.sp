@@ -143,9 +143,9 @@ xm2p mb ma vdda vdda sg13_hv_pmos w=2u l=0.5u
 xm2n mb ma vss vss sg13_hv_nmos w=1u l=0.5u
 xm3p mf mb vdda vdda sg13_hv_pmos w=2u l=0.5u
 xm3n mf mb vss vss sg13_hv_nmos w=1u l=0.5u
-* keeper: W/L 0.15 against the write gate's 2
-xm4n mf clk ma vss sg13_hv_nmos w=0.3u l=2u
-xm4p mf clkn ma vdda sg13_hv_pmos w=0.3u l=2u
+* keeper: W/L 0.5 against the write gate's 2
+xm4n mf clk ma vss sg13_hv_nmos w=0.5u l=1u
+xm4p mf clkn ma vdda sg13_hv_pmos w=0.5u l=1u
 * slave: open while clk is high
 xs1n mb clk sa vss sg13_hv_nmos w=1u l=0.5u
 xs1p mb clkn sa vdda sg13_hv_pmos w=2u l=0.5u
@@ -154,8 +154,8 @@ xs2n q sa vss vss sg13_hv_nmos w=1u l=0.5u
 xs3p sf q vdda vdda sg13_hv_pmos w=2u l=0.5u
 xs3n sf q vss vss sg13_hv_nmos w=1u l=0.5u
 * keeper
-xs4n sf clkn sa vss sg13_hv_nmos w=0.3u l=2u
-xs4p sf clk sa vdda sg13_hv_pmos w=0.3u l=2u
+xs4n sf clkn sa vss sg13_hv_nmos w=0.5u l=1u
+xs4p sf clk sa vdda sg13_hv_pmos w=0.5u l=1u
 * rst = request or sf: rises at once, falls on a rising edge of ref (lop at the top)
 * rstn = sf ? 0 : requestn
 xo1n requestn q rstn vss sg13_hv_nmos w=2u l=0.5u
@@ -177,7 +177,9 @@ xt4n tclkn tclk vss vss sg13_hv_nmos w=1u l=0.5u
 * three flip-flops on falling edges, master and slave forced high while trip is high
 * The first falling edge may come just after trip falls, so two whole periods have passed
 * only at the third.
-* keepers: W/L 0.15 against the write gate's 2
+* keepers: W/L 0.5 against the write gate's 2. At 0.15 (0.3u/2u) bench bias_valid stopped on
+* 'timestep too small' at ss_hot at a REF edge in the VALID register (ready4's master); at 0.5 it runs
+* at every corner, as the output filter's latch did.
 xcount1_m1n trip tclk count1_master vss sg13_hv_nmos w=1u l=0.5u
 xcount1_m1p trip tclkn count1_master vdda sg13_hv_pmos w=2u l=0.5u
 xcount1_m2p count1_mi count1_master vdda vdda sg13_hv_pmos w=2u l=0.5u
@@ -185,8 +187,8 @@ xcount1_m2n count1_mi count1_master vss vss sg13_hv_nmos w=1u l=0.5u
 xcount1_m3n count1_mi tripn count1_masterb vss sg13_hv_nmos w=1u l=0.5u
 xcount1_m3p count1_mi trip count1_masterb vdda sg13_hv_pmos w=2u l=0.5u
 xcount1_m3z count1_masterb trip vss vss sg13_hv_nmos w=1u l=0.5u
-xcount1_m4p count1_master count1_masterb vdda vdda sg13_hv_pmos w=0.3u l=2u
-xcount1_m4n count1_master count1_masterb vss vss sg13_hv_nmos w=0.3u l=2u
+xcount1_m4p count1_master count1_masterb vdda vdda sg13_hv_pmos w=0.5u l=1u
+xcount1_m4n count1_master count1_masterb vss vss sg13_hv_nmos w=0.5u l=1u
 xcount1_s1n count1_masterb tclkn count1_slave vss sg13_hv_nmos w=1u l=0.5u
 xcount1_s1p count1_masterb tclk count1_slave vdda sg13_hv_pmos w=2u l=0.5u
 xcount1_s2p count1_si count1_slave vdda vdda sg13_hv_pmos w=2u l=0.5u
@@ -194,8 +196,8 @@ xcount1_s2n count1_si count1_slave vss vss sg13_hv_nmos w=1u l=0.5u
 xcount1_s3n count1_si tripn count1 vss sg13_hv_nmos w=1u l=0.5u
 xcount1_s3p count1_si trip count1 vdda sg13_hv_pmos w=2u l=0.5u
 xcount1_s3h count1 tripn vdda vdda sg13_hv_pmos w=2u l=0.5u
-xcount1_s4p count1_slave count1 vdda vdda sg13_hv_pmos w=0.3u l=2u
-xcount1_s4n count1_slave count1 vss vss sg13_hv_nmos w=0.3u l=2u
+xcount1_s4p count1_slave count1 vdda vdda sg13_hv_pmos w=0.5u l=1u
+xcount1_s4n count1_slave count1 vss vss sg13_hv_nmos w=0.5u l=1u
 xcount2_m1n count1 tclk count2_master vss sg13_hv_nmos w=1u l=0.5u
 xcount2_m1p count1 tclkn count2_master vdda sg13_hv_pmos w=2u l=0.5u
 xcount2_m2p count2_mi count2_master vdda vdda sg13_hv_pmos w=2u l=0.5u
@@ -203,8 +205,8 @@ xcount2_m2n count2_mi count2_master vss vss sg13_hv_nmos w=1u l=0.5u
 xcount2_m3n count2_mi tripn count2_masterb vss sg13_hv_nmos w=1u l=0.5u
 xcount2_m3p count2_mi trip count2_masterb vdda sg13_hv_pmos w=2u l=0.5u
 xcount2_m3z count2_masterb trip vss vss sg13_hv_nmos w=1u l=0.5u
-xcount2_m4p count2_master count2_masterb vdda vdda sg13_hv_pmos w=0.3u l=2u
-xcount2_m4n count2_master count2_masterb vss vss sg13_hv_nmos w=0.3u l=2u
+xcount2_m4p count2_master count2_masterb vdda vdda sg13_hv_pmos w=0.5u l=1u
+xcount2_m4n count2_master count2_masterb vss vss sg13_hv_nmos w=0.5u l=1u
 xcount2_s1n count2_masterb tclkn count2_slave vss sg13_hv_nmos w=1u l=0.5u
 xcount2_s1p count2_masterb tclk count2_slave vdda sg13_hv_pmos w=2u l=0.5u
 xcount2_s2p count2_si count2_slave vdda vdda sg13_hv_pmos w=2u l=0.5u
@@ -212,8 +214,8 @@ xcount2_s2n count2_si count2_slave vss vss sg13_hv_nmos w=1u l=0.5u
 xcount2_s3n count2_si tripn count2 vss sg13_hv_nmos w=1u l=0.5u
 xcount2_s3p count2_si trip count2 vdda sg13_hv_pmos w=2u l=0.5u
 xcount2_s3h count2 tripn vdda vdda sg13_hv_pmos w=2u l=0.5u
-xcount2_s4p count2_slave count2 vdda vdda sg13_hv_pmos w=0.3u l=2u
-xcount2_s4n count2_slave count2 vss vss sg13_hv_nmos w=0.3u l=2u
+xcount2_s4p count2_slave count2 vdda vdda sg13_hv_pmos w=0.5u l=1u
+xcount2_s4n count2_slave count2 vss vss sg13_hv_nmos w=0.5u l=1u
 xtripheld_m1n count2 tclk tripheld_master vss sg13_hv_nmos w=1u l=0.5u
 xtripheld_m1p count2 tclkn tripheld_master vdda sg13_hv_pmos w=2u l=0.5u
 xtripheld_m2p tripheld_mi tripheld_master vdda vdda sg13_hv_pmos w=2u l=0.5u
@@ -221,8 +223,8 @@ xtripheld_m2n tripheld_mi tripheld_master vss vss sg13_hv_nmos w=1u l=0.5u
 xtripheld_m3n tripheld_mi tripn tripheld_masterb vss sg13_hv_nmos w=1u l=0.5u
 xtripheld_m3p tripheld_mi trip tripheld_masterb vdda sg13_hv_pmos w=2u l=0.5u
 xtripheld_m3z tripheld_masterb trip vss vss sg13_hv_nmos w=1u l=0.5u
-xtripheld_m4p tripheld_master tripheld_masterb vdda vdda sg13_hv_pmos w=0.3u l=2u
-xtripheld_m4n tripheld_master tripheld_masterb vss vss sg13_hv_nmos w=0.3u l=2u
+xtripheld_m4p tripheld_master tripheld_masterb vdda vdda sg13_hv_pmos w=0.5u l=1u
+xtripheld_m4n tripheld_master tripheld_masterb vss vss sg13_hv_nmos w=0.5u l=1u
 xtripheld_s1n tripheld_masterb tclkn tripheld_slave vss sg13_hv_nmos w=1u l=0.5u
 xtripheld_s1p tripheld_masterb tclk tripheld_slave vdda sg13_hv_pmos w=2u l=0.5u
 xtripheld_s2p tripheld_si tripheld_slave vdda vdda sg13_hv_pmos w=2u l=0.5u
@@ -230,8 +232,8 @@ xtripheld_s2n tripheld_si tripheld_slave vss vss sg13_hv_nmos w=1u l=0.5u
 xtripheld_s3n tripheld_si tripn tripheld vss sg13_hv_nmos w=1u l=0.5u
 xtripheld_s3p tripheld_si trip tripheld vdda sg13_hv_pmos w=2u l=0.5u
 xtripheld_s3h tripheld tripn vdda vdda sg13_hv_pmos w=2u l=0.5u
-xtripheld_s4p tripheld_slave tripheld vdda vdda sg13_hv_pmos w=0.3u l=2u
-xtripheld_s4n tripheld_slave tripheld vss vss sg13_hv_nmos w=0.3u l=2u
+xtripheld_s4p tripheld_slave tripheld vdda vdda sg13_hv_pmos w=0.5u l=1u
+xtripheld_s4n tripheld_slave tripheld vss vss sg13_hv_nmos w=0.5u l=1u
 * MISSING-REF TIMER
 * restart pulse at each rising edge of ref: clk2 and not clk2 delayed
 * About 5 us from the reference current. The RC alone spans 1.51:1 over the corners against the
@@ -313,8 +315,8 @@ xready1_m1n resetn vclkn ready1_master vss sg13_hv_nmos w=1u l=0.5u
 xready1_m1p resetn vclk ready1_master vdda sg13_hv_pmos w=2u l=0.5u
 xready1_m2p ready1_masterb ready1_master vdda vdda sg13_hv_pmos w=2u l=0.5u
 xready1_m2n ready1_masterb ready1_master vss vss sg13_hv_nmos w=1u l=0.5u
-xready1_m3p ready1_master ready1_masterb vdda vdda sg13_hv_pmos w=0.3u l=2u
-xready1_m3n ready1_master ready1_masterb vss vss sg13_hv_nmos w=0.3u l=2u
+xready1_m3p ready1_master ready1_masterb vdda vdda sg13_hv_pmos w=0.5u l=1u
+xready1_m3n ready1_master ready1_masterb vss vss sg13_hv_nmos w=0.5u l=1u
 xready1_s1n ready1_masterb vclk ready1_slave vss sg13_hv_nmos w=1u l=0.5u
 xready1_s1p ready1_masterb vclkn ready1_slave vdda sg13_hv_pmos w=2u l=0.5u
 xready1_s2p ready1_si ready1_slave vdda vdda sg13_hv_pmos w=2u l=0.5u
@@ -322,14 +324,14 @@ xready1_s2n ready1_si ready1_slave vss vss sg13_hv_nmos w=1u l=0.5u
 xready1_s3n ready1_si resetn ready1 vss sg13_hv_nmos w=1u l=0.5u
 xready1_s3p ready1_si reset ready1 vdda sg13_hv_pmos w=2u l=0.5u
 xready1_s3z ready1 reset vss vss sg13_hv_nmos w=1u l=0.5u
-xready1_s4p ready1_slave ready1 vdda vdda sg13_hv_pmos w=0.3u l=2u
-xready1_s4n ready1_slave ready1 vss vss sg13_hv_nmos w=0.3u l=2u
+xready1_s4p ready1_slave ready1 vdda vdda sg13_hv_pmos w=0.5u l=1u
+xready1_s4n ready1_slave ready1 vss vss sg13_hv_nmos w=0.5u l=1u
 xready2_m1n ready1 vclkn ready2_master vss sg13_hv_nmos w=1u l=0.5u
 xready2_m1p ready1 vclk ready2_master vdda sg13_hv_pmos w=2u l=0.5u
 xready2_m2p ready2_masterb ready2_master vdda vdda sg13_hv_pmos w=2u l=0.5u
 xready2_m2n ready2_masterb ready2_master vss vss sg13_hv_nmos w=1u l=0.5u
-xready2_m3p ready2_master ready2_masterb vdda vdda sg13_hv_pmos w=0.3u l=2u
-xready2_m3n ready2_master ready2_masterb vss vss sg13_hv_nmos w=0.3u l=2u
+xready2_m3p ready2_master ready2_masterb vdda vdda sg13_hv_pmos w=0.5u l=1u
+xready2_m3n ready2_master ready2_masterb vss vss sg13_hv_nmos w=0.5u l=1u
 xready2_s1n ready2_masterb vclk ready2_slave vss sg13_hv_nmos w=1u l=0.5u
 xready2_s1p ready2_masterb vclkn ready2_slave vdda sg13_hv_pmos w=2u l=0.5u
 xready2_s2p ready2_si ready2_slave vdda vdda sg13_hv_pmos w=2u l=0.5u
@@ -337,14 +339,14 @@ xready2_s2n ready2_si ready2_slave vss vss sg13_hv_nmos w=1u l=0.5u
 xready2_s3n ready2_si resetn ready2 vss sg13_hv_nmos w=1u l=0.5u
 xready2_s3p ready2_si reset ready2 vdda sg13_hv_pmos w=2u l=0.5u
 xready2_s3z ready2 reset vss vss sg13_hv_nmos w=1u l=0.5u
-xready2_s4p ready2_slave ready2 vdda vdda sg13_hv_pmos w=0.3u l=2u
-xready2_s4n ready2_slave ready2 vss vss sg13_hv_nmos w=0.3u l=2u
+xready2_s4p ready2_slave ready2 vdda vdda sg13_hv_pmos w=0.5u l=1u
+xready2_s4n ready2_slave ready2 vss vss sg13_hv_nmos w=0.5u l=1u
 xready3_m1n ready2 vclkn ready3_master vss sg13_hv_nmos w=1u l=0.5u
 xready3_m1p ready2 vclk ready3_master vdda sg13_hv_pmos w=2u l=0.5u
 xready3_m2p ready3_masterb ready3_master vdda vdda sg13_hv_pmos w=2u l=0.5u
 xready3_m2n ready3_masterb ready3_master vss vss sg13_hv_nmos w=1u l=0.5u
-xready3_m3p ready3_master ready3_masterb vdda vdda sg13_hv_pmos w=0.3u l=2u
-xready3_m3n ready3_master ready3_masterb vss vss sg13_hv_nmos w=0.3u l=2u
+xready3_m3p ready3_master ready3_masterb vdda vdda sg13_hv_pmos w=0.5u l=1u
+xready3_m3n ready3_master ready3_masterb vss vss sg13_hv_nmos w=0.5u l=1u
 xready3_s1n ready3_masterb vclk ready3_slave vss sg13_hv_nmos w=1u l=0.5u
 xready3_s1p ready3_masterb vclkn ready3_slave vdda sg13_hv_pmos w=2u l=0.5u
 xready3_s2p ready3_si ready3_slave vdda vdda sg13_hv_pmos w=2u l=0.5u
@@ -352,14 +354,14 @@ xready3_s2n ready3_si ready3_slave vss vss sg13_hv_nmos w=1u l=0.5u
 xready3_s3n ready3_si resetn ready3 vss sg13_hv_nmos w=1u l=0.5u
 xready3_s3p ready3_si reset ready3 vdda sg13_hv_pmos w=2u l=0.5u
 xready3_s3z ready3 reset vss vss sg13_hv_nmos w=1u l=0.5u
-xready3_s4p ready3_slave ready3 vdda vdda sg13_hv_pmos w=0.3u l=2u
-xready3_s4n ready3_slave ready3 vss vss sg13_hv_nmos w=0.3u l=2u
+xready3_s4p ready3_slave ready3 vdda vdda sg13_hv_pmos w=0.5u l=1u
+xready3_s4n ready3_slave ready3 vss vss sg13_hv_nmos w=0.5u l=1u
 xready4_m1n ready3 vclkn ready4_master vss sg13_hv_nmos w=1u l=0.5u
 xready4_m1p ready3 vclk ready4_master vdda sg13_hv_pmos w=2u l=0.5u
 xready4_m2p ready4_masterb ready4_master vdda vdda sg13_hv_pmos w=2u l=0.5u
 xready4_m2n ready4_masterb ready4_master vss vss sg13_hv_nmos w=1u l=0.5u
-xready4_m3p ready4_master ready4_masterb vdda vdda sg13_hv_pmos w=0.3u l=2u
-xready4_m3n ready4_master ready4_masterb vss vss sg13_hv_nmos w=0.3u l=2u
+xready4_m3p ready4_master ready4_masterb vdda vdda sg13_hv_pmos w=0.5u l=1u
+xready4_m3n ready4_master ready4_masterb vss vss sg13_hv_nmos w=0.5u l=1u
 xready4_s1n ready4_masterb vclk ready4_slave vss sg13_hv_nmos w=1u l=0.5u
 xready4_s1p ready4_masterb vclkn ready4_slave vdda sg13_hv_pmos w=2u l=0.5u
 xready4_s2p ready4_si ready4_slave vdda vdda sg13_hv_pmos w=2u l=0.5u
@@ -367,14 +369,14 @@ xready4_s2n ready4_si ready4_slave vss vss sg13_hv_nmos w=1u l=0.5u
 xready4_s3n ready4_si resetn ready4 vss sg13_hv_nmos w=1u l=0.5u
 xready4_s3p ready4_si reset ready4 vdda sg13_hv_pmos w=2u l=0.5u
 xready4_s3z ready4 reset vss vss sg13_hv_nmos w=1u l=0.5u
-xready4_s4p ready4_slave ready4 vdda vdda sg13_hv_pmos w=0.3u l=2u
-xready4_s4n ready4_slave ready4 vss vss sg13_hv_nmos w=0.3u l=2u
+xready4_s4p ready4_slave ready4 vdda vdda sg13_hv_pmos w=0.5u l=1u
+xready4_s4n ready4_slave ready4 vss vss sg13_hv_nmos w=0.5u l=1u
 xready5_m1n ready4 vclkn ready5_master vss sg13_hv_nmos w=1u l=0.5u
 xready5_m1p ready4 vclk ready5_master vdda sg13_hv_pmos w=2u l=0.5u
 xready5_m2p ready5_masterb ready5_master vdda vdda sg13_hv_pmos w=2u l=0.5u
 xready5_m2n ready5_masterb ready5_master vss vss sg13_hv_nmos w=1u l=0.5u
-xready5_m3p ready5_master ready5_masterb vdda vdda sg13_hv_pmos w=0.3u l=2u
-xready5_m3n ready5_master ready5_masterb vss vss sg13_hv_nmos w=0.3u l=2u
+xready5_m3p ready5_master ready5_masterb vdda vdda sg13_hv_pmos w=0.5u l=1u
+xready5_m3n ready5_master ready5_masterb vss vss sg13_hv_nmos w=0.5u l=1u
 xready5_s1n ready5_masterb vclk ready5_slave vss sg13_hv_nmos w=1u l=0.5u
 xready5_s1p ready5_masterb vclkn ready5_slave vdda sg13_hv_pmos w=2u l=0.5u
 xready5_s2p ready5_si ready5_slave vdda vdda sg13_hv_pmos w=2u l=0.5u
@@ -382,8 +384,8 @@ xready5_s2n ready5_si ready5_slave vss vss sg13_hv_nmos w=1u l=0.5u
 xready5_s3n ready5_si resetn ready5 vss sg13_hv_nmos w=1u l=0.5u
 xready5_s3p ready5_si reset ready5 vdda sg13_hv_pmos w=2u l=0.5u
 xready5_s3z ready5 reset vss vss sg13_hv_nmos w=1u l=0.5u
-xready5_s4p ready5_slave ready5 vdda vdda sg13_hv_pmos w=0.3u l=2u
-xready5_s4n ready5_slave ready5 vss vss sg13_hv_nmos w=0.3u l=2u
+xready5_s4p ready5_slave ready5 vdda vdda sg13_hv_pmos w=0.5u l=1u
+xready5_s4n ready5_slave ready5 vss vss sg13_hv_nmos w=0.5u l=1u
 * 10 pF pin
 xv5p readyn ready5 vdda vdda sg13_hv_pmos w=4u l=0.5u
 xv5n readyn ready5 vss vss sg13_hv_nmos w=2u l=0.5u

@@ -380,3 +380,9 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   them did too but left the whole receiver without an operating point (gmin stepping folded near
   8e-8 S); 0.22 pF on the tail changed nothing (-49.76 dBc). Fix: the tail sink is 0.5u/2u, an eighth
   of the gate (0.5 uA instead of 0.25): -71.5 dBc, the dip 57 uV.
+- **The VALID register stopped a block bench at ss_hot.** After the timer comparator's change, bench
+  bias_valid at ss_hot stopped on 'timestep too small' at 545 us, a rising REF edge, at the master of
+  the fourth VALID flip-flop; the other four corners ran. The flip-flops' keepers were 0.3u/2u (W/L
+  0.15), the size at which the output filter's latch had flipped inside one time step. Fix: keepers of
+  0.5u/1u (W/L 0.5, against the write gates' 2) in every flip-flop of the bias block: bench bias_valid
+  then ran at all five corners (timer 52.27 to 77.31 us, VALID 5.0002 to 5.0004 periods).
