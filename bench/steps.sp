@@ -8,9 +8,10 @@ vdda VDDA 0 {vdd}
 .param top = {gain > 30 ? 20 : (gain > 20 ? 60 : 200)}
 
 * SEQUENCE
-* In periods: SETTLE until 1.75 (release at 2), no tone until 10, the tone from 10 with SETTLE
+* In periods: SETTLE until 1.75, no tone until 10, the tone from 10 with SETTLE
 * again until 11.75 (release at 12), so both BW modes start from a held reading; zero-tone reading
-* 7-10 and settled reading 17-20 (VALID high from 7 and 17). +200 nA at 20, back to 1 uA at 33. At
+* 8-10 and settled reading 17-20 (VALID high from 8 and 17: in the sign-off run at tt the first
+* release came at the third rising LO edge, not the second). +200 nA at 20, back to 1 uA at 33. At
 * 35 dB a step just under the detector's threshold at 46 to the end at 53; at 15 dB REF stops after
 * its rising edge at 45 and runs again from 56, to the end at 66. BW is low to 30 and high from 30, so
 * the +200 nA step runs with the hold written directly and the rest with the IIR. Each step lands on a rising LO edge,
@@ -49,7 +50,7 @@ else
   wrdata steps_wave.txt vout vfilt lo rst valid
   let p = period
   echo "period $&p" > steps_plan.txt
-  let a = 7 * p
+  let a = 8 * p
   let b = 10 * p
   echo "zero $&a $&b" >> steps_plan.txt
   let a = 17 * p

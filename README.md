@@ -26,6 +26,11 @@ holds each period's average, or an IIR of it, for an ADC.
 
 ## Results
 
+The table below is the previous release's, before the step detector, the VALID logic and the output
+filter. This release's clean-clone sign-off run has not yet ended green: its failures and the rows
+not yet measured are in signoff/pending and in the review record (doc/review.md). Figures of the new
+blocks from the runs made so far are in doc/review.md, doc/design.md and doc/failures.md.
+
 From `signoff run signoff/hokpilot.toml` in `.ci/run` on a clean clone (the configuration's spec table,
 verdict SIGNOFF PASS: 35 rows of 35, 3 planted faults of 3, the lock compared), at the five corners of the specification (tt 3.3 V 27 C; ss 3.0 V 85 C and
 -40 C; ff 3.6 V 85 C and -40 C) and 10 fixed-seed mismatch samples at tt. The column "simulated" says

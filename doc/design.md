@@ -113,14 +113,19 @@ under the 2% limit, which leaves room for the offsets that mismatch adds (row li
 
 ### Current at 3.3 V, tt
 
+From the block benches of the sign-off run at tt (schematic blocks, drawn ones extracted where a bench
+holds them); each block's own supply current, with the current it takes from the bias block's sinks.
+
 | block | current | bench and figure |
 |---|---|---|
 | post-amp | 194.4 uA | pa_loop, idd_ua |
+| output filter | 87.2 uA | ofilt_op, idd_ua |
 | Gilbert cell | 49.1 uA | gilbert_op, ivdda_ua |
-| bias block | 46.7 uA | bias_op, ibias_ua |
-| LO driver | 0.02 uA | lodrv, ilo_ua |
-| TIA | 113.8 uA | the chain's total less the blocks above |
-| chain | 1.333 mW (404 uA) | power, p_mw (row power, limit 1.8 mW) |
+| bias block | 49.2 uA | bias_op, ibias_ua |
+| step detector | 7.0 uA (7.5 uA while tripped) | stepdet, idd_ua and idd_trip_ua |
+| LO driver | 0.03 uA | lodrv, ilo_ua |
+| TIA | 115.4 uA | the whole receiver's total less the blocks above |
+| whole receiver | 1.6575 mW (502.3 uA) | power, p_mw (row power, limit 1.8 mW) |
 
 ## Chain model
 
