@@ -30,8 +30,11 @@ test: $(READY)
 DRAWN := tia accouple gilbert lodrv
 build: $(DRAWN:%=build/gds/%.gds)
 
+# The kit's PCell library writes and removes a fixed file in the temporary folder as it loads, so two
+# drawings at once (sign-off builds its planted faults side by side) can remove each other's: each
+# drawing gets a temporary folder of its own.
 build/gds/%.gds: layout/%.py $(READY)
-	$(LAYOUT_PYTHON) layout/$*.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(LAYOUT_PYTHON) layout/$*.py; status=$$?; rm -rf "$$tmp"; exit $$status
 
 # a picture of each drawn block in doc/
 layout-png: build

@@ -386,3 +386,8 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   0.15), the size at which the output filter's latch had flipped inside one time step. Fix: keepers of
   0.5u/1u (W/L 0.5, against the write gates' 2) in every flip-flop of the bias block: bench bias_valid
   then ran at all five corners (timer 52.27 to 77.31 us, VALID 5.0002 to 5.0004 periods).
+- **A planted fault's build failed in CI.** The clean-clone sign-off run built the faults
+  tia_cmfb_cap_short and gilbert_rdeg_short side by side, and the Gilbert cell's drawing stopped on
+  'No such file or directory: /tmp/via_stack_code_pre.py': the kit's PCell library writes that file in
+  the temporary folder as it loads and removes it after, so one drawing removed the other's. The fault
+  then read as not caught. Fix: the Makefile gives each drawing a temporary folder of its own (TMPDIR).
