@@ -26,12 +26,12 @@ signoff/pending.
 | U3 | band's lower edge said to be the operating-point chokes' | band bench: each coupler's corner in place and the edge they make together (`edge_over_couplers`), every corner and gain; row band_low | the chokes never acted (redefined to 1e30 H); edge over the couplers' edge 1.001 at 15 dB, 0.982 at 35 dB (0.971 to 1.002 over every corner and gain) |
 | U4 | README's commands fail on a fresh machine | `make build chain` and `make test` on a fresh clone with an empty HOME | on a fresh clone with an empty HOME and no $PYTHON_EXE: the virtual environment made with the klayout wheel, four GDS drawn, tone 81.906 mV, model against chain 0.2005%, 146 tests passed, 6.0 minutes in all |
 | B3 | a step detector would load C2's coupled nodes | row coupler_c2 on the drawn coupler (signoff/accouple.toml and the chain's configuration); the Gilbert cell's LVS with sensep and sensen among its eleven ports (signoff/gilbert.toml) | C2 transfer 0.9654 at tt, 0.9601 worst (ff_cold); LVS match, 12 devices and 11 ports |
-| B1 | detector threshold against the wrong compression | rows step_up_out, step_down_out, step_up_valid, step_down_valid (+-200 nA at 15 and 35 dB under a band-top tone, SETTLE low, bench steps, tt and ss_cold); rows step_under_out, step_under_quiet (6 nA at 35 dB); rows stepdet_thr_pos, stepdet_thr_neg (bench stepdet, every corner); `make recovery` at the other corners (doc/recovery.md) | stepdet threshold 35.1 to 45.5 mV over the corners (clean-clone sign-off run); the step rows gave no figure in that run (the bench read its zero-tone step before VALID rose; the window is mended, not yet rerun) |
-| B2 | VALID wrong with BW high and with REF stopped | rows step_up_filt (BW low), step_down_filt (BW high); rows ref_valid_low, ref_return_out, ref_return_filt (REF stopped low for 200 us at 15 dB, BW high); rows bias_timer, bias_timer_high, valid_delay (bench bias_valid, every corner) | timer 52.3 to 77.3 us, VALID 5.000 periods after the release (bench bias_valid, every corner, `signoff sim` after the keeper change); the step and REF rows not yet measured, as for B1 |
+| B1 | detector threshold against the wrong compression | rows step_up_out, step_down_out, step_up_valid, step_down_valid (+-200 nA at 15 and 35 dB under a band-top tone, SETTLE low, bench steps, tt and ss_cold); rows step_under_out, step_under_quiet (6 nA at 35 dB); rows stepdet_thr_pos, stepdet_thr_neg (bench stepdet, every corner); `make recovery` at the other corners (doc/recovery.md) | stepdet threshold 35.1 to 45.5 mV over the corners (clean-clone sign-off run). The step rows gave no figure in that run (the bench read its zero-tone step before VALID rose); its waveforms read again with the mended window: OUTP - OUTN within 0.017% after +-200 nA at tt and ss_cold, VALID back after 9.0 periods, the 6 nA step 1.32% (tt) and 1.60% (ss_cold) with no reset; OFP - OFN misses after the +200 nA step (signoff/pending) |
+| B2 | VALID wrong with BW high and with REF stopped | rows step_up_filt (BW low), step_down_filt (BW high); rows ref_valid_low, ref_return_out, ref_return_filt (REF stopped low for 200 us at 15 dB, BW high); rows bias_timer, bias_timer_high, valid_delay (bench bias_valid, every corner) | timer 52.3 to 77.3 us, VALID 5.000 periods after the release (bench bias_valid, every corner, `signoff sim` after the keeper change); REF stopped: VALID low after 3.18 periods (tt) and 3.84 (ss_cold), both outputs within 0.007% after it returns (steps waveforms read again, as B1); OFP - OFN after -200 nA with BW high within 0.17% |
 | B4 | filter input resistors load OUTP/OUTN; integrator input range | row model_agree and model_filt_agree (model bench at tt, its Gilbert bench with the filter's input network, compared with the whole receiver); row gilbert_tail (gilbert_op with the same network); rows ofilt_iir, ofilt_int_pm, ofilt_int_cm_pm (every corner, 3.0 V at the ss corners) | model against the whole receiver 0.278% on OUTP - OUTN and 1.637% on OFP - OFN at tt (clean-clone sign-off run); filt rows at tt and ss_cold: 0.077% and 0.129% from the line, ripple 0.0001% and 0.0002%, settling 0.028% and 0.018% |
 | C2 | missing-REF timer outside its window | rows bias_timer and bias_timer_high (bench bias_valid, every corner, 52 to 78 us) | 52.3 to 77.3 us (as B2) |
-| C4 | VALID rising on an empty integrator when REF returns | rows ref_valid_low, ref_return_out, ref_return_filt (bench steps at 15 dB, BW high) | not yet measured (as B1) |
-| V1 | a step inside a period, or under the threshold | rows step_under_out, step_under_filt; the datasheet's step-recovery section | not yet measured (as B1) |
+| C4 | VALID rising on an empty integrator when REF returns | rows ref_valid_low, ref_return_out, ref_return_filt (bench steps at 15 dB, BW high) | see B1 and B2 |
+| V1 | a step inside a period, or under the threshold | rows step_under_out, step_under_filt; the datasheet's step-recovery section | see B1 and B2 |
 | V2 | the filter in every chain transient: run time and NaN stops | model bench at tt on the whole receiver; tests/test_netlists.py; doc/failures.md | whole receiver and load model agree on OUTP - OUTN within 0.001% (tone deck at tt, scratch); tests pass |
 | B5 | new rows would not fit CI | one chain transient timed with the four blocks drawn; CI's time (README) | lin at 35 dB, ss_cold: 108 s on one thread with four blocks extracted, 95 s with the TIA alone; CI 1261 s on a clean clone, all five configurations SIGNOFF PASS |
 
