@@ -388,6 +388,6 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   then ran at all five corners (timer 52.27 to 77.31 us, VALID 5.0002 to 5.0004 periods).
 - **A planted fault's build failed in CI.** The clean-clone sign-off run built the faults
   tia_cmfb_cap_short and gilbert_rdeg_short side by side, and the Gilbert cell's drawing stopped on
-  'No such file or directory: /tmp/via_stack_code_pre.py': the kit's PCell library writes that file in
+  'No such file or directory' for via_stack_code_pre.py in the temporary folder: the kit's PCell library writes that file in
   the temporary folder as it loads and removes it after, so one drawing removed the other's. The fault
   then read as not caught. Fix: the Makefile gives each drawing a temporary folder of its own (TMPDIR).
