@@ -81,9 +81,9 @@ meas tran pp2 pp vod from=71.5u to=89.95u
 meas tran v0 avg vod from=72u to=79u
 meas tran v4 avg vod from=152u to=159u
 meas tran v1 avg vod from=172u to=189.5u
-* WINDOW: the integrator holds from the end of the sample to the end of the reset after the 50 us edge
+* WINDOW: the input is cut from the start of the sample to the end of the reset after the 50 us edge
 let half = v(vdda) / 2
-meas tran tc when v(xf.sample)=half fall=1 from=50u
+meas tran tc when v(xf.sample)=half rise=1 from=49.5u
 meas tran to when v(xf.reset)=half fall=1 from=50u
 * SUPPLY CURRENT over two whole periods
 meas tran idd avg i(vdd) from=30u to=70u

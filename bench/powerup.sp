@@ -9,6 +9,10 @@ hokpilot powerup: all-zero start, VDDA ramp of {ramp_us} us, SETTLE held low, th
 .csparam tramp = {ramp}
 .csparam tcheck = {check}
 .csparam tstop = {check + 320u}
+* At most 10 ns a step on the 1 ms ramp: with 50 ns, ss_cold stopped on 'timestep too small' with
+* NaN iterates at VDDA 0.83 V, where the missing-REF timer's comparator turns hold over in the
+* bias block; 10 ns steps ran through (scratch run of this deck at ss_cold). The 1 us ramp keeps 50 ns.
+.csparam tmax = {ramp_us > 100 ? 10n : 50n}
 
 vdda VDDA 0 pwl(0 0 {ramp} {vdd})
 vsettle sets 0 0
@@ -18,7 +22,9 @@ vsettle sets 0 0
 vamp amp 0 pwl(0 0 {check + 160u} 0 {check + 160.001u} 50)
 
 .control
-tran 20n $&tstop 0 50n uic
+* only what is read: every node over 150 000 time points of the 1 ms ramp took 5 GB
+save v(OUTP) v(OUTN) v(xchip.rst) v(xchip.ap) v(xchip.an) v(xchip.dp) v(xchip.dn) v(xchip.vcm1) v(xchip.vcmd)
+tran 20n $&tstop 0 $&tmax uic
 let vout = v(OUTP) - v(OUTN)
 meas tran released when v(xchip.rst)=1.5 fall=last
 let por_us = (released - tramp) * 1e6

@@ -36,6 +36,8 @@ vamp amp 0 pwl(0 0 {10 * period} 0 {10 * period + 1n} {top})
 .csparam under = {under}
 
 .control
+* only what is read: every node of the whole receiver took about 5 GB a run
+save v(OUTP) v(OUTN) v(OFP) v(OFN) v(lop) v(VALID) v(VDDA) v(xchip.rst)
 tran 20n $&t_end 0 50n
 let tend = time[length(time) - 1]
 if tend < t_end - 1n

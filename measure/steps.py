@@ -70,14 +70,16 @@ class Record:
         """Worst errors after a step, % of the settled reading, with VALID high; VALID's return; resets."""
         raw_set, raw_zero = raw
         filt_set, filt_zero = filtered
+        # a segment with no whole period, or no held sample, read with VALID high after the step has
+        # no figure: it fails rather than reading 0
+        if not np.any((self.starts >= step) & (self.ends <= end) & self.counted):
+            raise MeasureError(f"no whole period with VALID high between {step:.6g} and {end:.6g} s")
         overlap = (self.ends > step) & (self.starts < end) & self.counted
-        raw_err = 0.0
-        if np.any(overlap):
-            raw_err = float(np.max(np.abs(self.means[overlap] - raw_set)) / abs(raw_set - raw_zero) * 100)
+        raw_err = float(np.max(np.abs(self.means[overlap] - raw_set)) / abs(raw_set - raw_zero) * 100)
         inside = (self.time > step) & (self.time <= end) & self.held
-        filt_err = 0.0
-        if np.any(inside):
-            filt_err = float(np.max(np.abs(self.wave["vfilt"][inside] - filt_set)) / abs(filt_set - filt_zero) * 100)
+        if not np.any(inside):
+            raise MeasureError(f"no held OFP - OFN sample with VALID high between {step:.6g} and {end:.6g} s")
+        filt_err = float(np.max(np.abs(self.wave["vfilt"][inside] - filt_set)) / abs(filt_set - filt_zero) * 100)
         after = (self.time > step) & (self.time <= end)
         valid = self.wave["valid"][after]
         back = 0.0

@@ -8,14 +8,22 @@ xnb nbias nbias vss vss sg13_hv_nmos w=2u l=4u
 
 * INPUT RESISTORS
 * 2.85 MOhm: 1% of the 27.7 kOhm pins lost
-xrip inp sump vss rhigh w=0.5u l=87.5u b=9
-xrin inn sumn vss rhigh w=0.5u l=87.5u b=9
+xrip inp resp vss rhigh w=0.5u l=87.5u b=9
+xrin inn resn vss rhigh w=0.5u l=87.5u b=9
+* open while the sample is taken, so that the hold gets the period before the edge and nothing
+* of what arrives with it: integrating through the 0.5 us sample put 2 to 9% of a DC step on the
+* edge into the held value. Ron near 10 kOhm, under 0.4% of the input resistor, in the gain.
+xwpn resp samplebar sump vss sg13_hv_nmos w=1u l=0.45u
+xwpp resp sample sump vdda sg13_hv_pmos w=1u l=0.45u
+xwnn resn samplebar sumn vss sg13_hv_nmos w=1u l=0.45u
+xwnp resn sample sumn vdda sg13_hv_pmos w=1u l=0.45u
 
 * INTEGRATOR
-* 1.72 pF, crossed: sump rises, intn falls
-* gain 4.0 at 50 kHz over the 19.6 us that each period integrates, less the 1% lost at the pins
-xcip sump intn cap_cmim w=33.8u l=33.8u
-xcin sumn intp cap_cmim w=33.8u l=33.8u
+* 1.68 pF, crossed: sump rises, intn falls
+* gain 3.9 at 50 kHz over the 19.2 us that each period integrates (the period less the sample
+* and the reset), less the 1% lost at the pins
+xcip sump intn cap_cmim w=33.4u l=33.4u
+xcin sumn intp cap_cmim w=33.4u l=33.4u
 * reset across each capacitor
 xrpn sump reset intn vss sg13_hv_nmos w=1u l=0.45u
 xrpp sump resetbar intn vdda sg13_hv_pmos w=1u l=0.45u
@@ -141,6 +149,8 @@ xg1pa g1mid lopbar vdda vdda sg13_hv_pmos w=2u l=0.45u
 xg1pb sample delay1 g1mid vdda sg13_hv_pmos w=2u l=0.45u
 xg1na sample lopbar vss vss sg13_hv_nmos w=0.5u l=0.45u
 xg1nb sample delay1 vss vss sg13_hv_nmos w=0.5u l=0.45u
+xg1bp samplebar sample vdda vdda sg13_hv_pmos w=1u l=0.45u
+xg1bn samplebar sample vss vss sg13_hv_nmos w=0.5u l=0.45u
 * reset pulse = delay1 and not delay2, from delay1late (its complement)
 xg2pa g2mid delay1late vdda vdda sg13_hv_pmos w=2u l=0.45u
 xg2pb resetpulse delay2 g2mid vdda sg13_hv_pmos w=2u l=0.45u

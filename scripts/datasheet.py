@@ -29,9 +29,10 @@ PHOTOCURRENT = 1e-6
 
 # SOURCES BY BENCH
 MODEL_BENCHES = {"model": "model", "snr": "model from .noise"}
-CHAIN_BENCHES = ("power", "tone", "lin", "band", "chain_noise", "release", "supply", "powerup")
+CHAIN_BENCHES = ("power", "tone", "lin", "band", "chain_noise", "release", "supply", "powerup", "steps", "filt")
 TIA_BENCHES = ("tia_noise", "tia_loop")
-BLOCK_BENCHES = ("pa_loop", "pa_kick", "coupler", "gilbert_op", "lodrv", "bias_op", "startup")
+BLOCK_BENCHES = ("pa_loop", "pa_kick", "coupler", "gilbert_op", "lodrv", "bias_op", "startup", "bias_valid", "stepdet",
+                 "ofilt_op", "ofilt_loop")
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SWEEP_COLUMNS = ["corner", "gain_db", "ipp_na", "source", "out_mv", "err_pct"]

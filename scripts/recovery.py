@@ -2,14 +2,16 @@
 
 Runs, outside CI, the step-recovery bench (steps) and the output filter's bench (filt) at the
 three sign-off corners that CI leaves out, and the lin and filt benches at 25 dB with a 20 kHz and a
-100 kHz pilot at tt and ss_cold, through signoff sim, and writes doc/recovery.md; exits 1 if any run failed or missed a row. --again takes each run that has a log
+100 kHz pilot at tt, ss_cold and ss_hot, through signoff sim, and writes doc/recovery.md; exits 1 if any run failed or missed a row. --again takes each run that has a log
 from the last one and simulates only those without.
 """
 import concurrent.futures
 import os
+import re
 import sys
 
 from crossings import ROOT, judge, simulate
+from datasheet import configuration
 
 CONFIG = "signoff/hokpilot.toml"
 DOCUMENT = "doc/recovery.md"
@@ -27,11 +29,45 @@ FILTER_FIGURES = ["filt_err_pct", "filt_ripple_pct", "filt_settle_pct"]
 for corner in ["ss_hot", "ff_hot", "ff_cold"]:
     CASES.append({"bench": "filt", "corner": corner, "at": {"gain": 25}, "figures": FILTER_FIGURES})
 for pilot in (20, 100):
-    for corner in ["tt", "ss_cold"]:
+    for corner in ["tt", "ss_cold", "ss_hot"]:
         CASES.append({"bench": "lin", "corner": corner, "at": {"gain": 25, "pilot_khz": pilot},
                       "figures": ["err_pct", "thd_dbc", "ov_resets"]})
         CASES.append({"bench": "filt", "corner": corner, "at": {"gain": 25, "pilot_khz": pilot},
                       "figures": FILTER_FIGURES})
+
+
+def rows_for(config, case):
+    """Names of the configuration's rows that judge one of the figures the case is run for."""
+    # the locked rows come in through the configuration's include
+    spec = configuration(config).get("spec", [])
+    wanted = {f"{case['bench']}.{figure}" for figure in case["figures"]}
+    # the runs take no mismatch samples (--samples 0), so the sample rows are not theirs
+    names = [row["name"] for row in spec if row.get("figure") in wanted and not row.get("samples")]
+    if not names:
+        raise SystemExit(f"recovery: no row of {config} judges a figure of {case['bench']} {case['at']}")
+    return names
+
+
+def judge_at(case, returncode, text, rows):
+    """judge() on the rows in `rows` alone. signoff sim judges every row of the bench at the point it is
+    given, so a row whose figure the deck gives only at another gain reads 'not measured' and the exit is
+    1; such rows are set aside and named, and the exit counts as 0 only when they alone were not met."""
+    outside = {}
+    kept = []
+    for line in text.splitlines():
+        match = re.match(r"^row (\S+), ([^:]+):", line)
+        if match and match.group(1) not in rows:
+            outside[match.group(1)] = match.group(2).strip()
+            continue
+        kept.append(line)
+    kept_text = "\n".join(kept) + "\n"
+    explained = returncode == 1 and any(not status.startswith("met") for status in outside.values())
+    shown, word, passed = judge(case, 0 if explained else returncode, kept_text)
+    if explained and not passed:
+        word += f"; signoff sim exit {returncode}"
+    if outside:
+        word += "; not judged here, their figures come from another gain: " + ", ".join(sorted(outside))
+    return shown, word, passed
 
 
 def name(case):
@@ -58,7 +94,7 @@ def execute(case):
         handle.write(text)
     with open(os.path.join(ROOT, folder(case), "recovery.exit"), "w") as handle:
         handle.write(f"{returncode}\n")
-    return judge(case, returncode, text)
+    return judge_at(case, returncode, text, rows_for(CONFIG, case))
 
 
 def earlier(case):
@@ -69,7 +105,7 @@ def earlier(case):
         text = handle.read()
     with open(os.path.join(ROOT, folder(case), "recovery.exit")) as handle:
         word = handle.read().strip()
-    return judge(case, None if word == "None" else int(word), text)
+    return judge_at(case, None if word == "None" else int(word), text, rows_for(CONFIG, case))
 
 
 def document(table):
@@ -79,11 +115,16 @@ def document(table):
         "CI runs the step-recovery bench (bench/steps.sp) and the output filter's bench (bench/filt.sp) at tt",
         "and ss_cold only. Here they run at the other three sign-off corners (steps at 15 and 35 dB, filt at",
         "25 dB),",
-        "and the lin and filt benches run at 25 dB with the pilot at 20 kHz and at 100 kHz at tt and ss_cold.",
+        "and the lin and filt benches run at 25 dB with the pilot at 20 kHz and at 100 kHz at tt, ss_cold and",
+        "ss_hot.",
         "Every figure comes from `signoff sim`",
         "on the sign-off configuration, with the drawn blocks as their extracted layouts; the verdict quotes",
-        "its rows, whose limits are the configuration's. A run that failed, printed no figure or missed a",
-        "row is marked FAILED. Each run's deck and log are under build/signoff/recovery/.",
+        "its rows, whose limits are the configuration's. A run is judged on the rows of the figures it is",
+        "run for (the step deck stops REF at 15 dB and steps just under the threshold at 35 dB; lin at 25 dB",
+        "is judged on the lin and thd rows, which CI runs at 35 dB); signoff sim also judges the bench's",
+        "other rows, finds them not measured and exits 1, and the verdict names them.",
+        "A run that failed, printed no figure or missed a row is marked FAILED. Each run's deck and log are",
+        "under build/signoff/recovery/.",
         "",
         "The table was made by",
         "",

@@ -82,6 +82,15 @@ def test_ref_stop_low_periods():
     assert out["ref_out_err_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_ref_return_with_no_whole_valid_period_fails():
+    readings = [0.0] * 10 + [0.1] * 30
+    valid = [(7 * P, 10.5 * P), (17 * P, 28.5 * P), (39.5 * P, 40 * P)]
+    time, wave = synthetic.record(readings, valid=valid, rst=[(28.5 * P, 30 * P)])
+    plan = f"period {P}\nzero {7 * P} {10 * P}\nsettled {17 * P} {20 * P}\nrefstop ref {25 * P} {30 * P} {40 * P}\n"
+    with pytest.raises(MeasureError):
+        figures(plan, time, wave)
+
+
 @pytest.mark.parametrize("text", ["period x\n", f"period {P}\nzero 1\n", f"period {P}\nsettled 1 2\n",
                                   f"period {P}\nzero 1 2\nsettled 3 4\n", f"period {P}\nzero 1 2\nsettled 3 4\nhop a 1 2\n"])
 def test_garbled_or_short_plans_fail(text):

@@ -1,0 +1,57 @@
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import recovery
+
+CASE = {"bench": "steps", "corner": "ff_hot", "at": {"gain": 15}, "figures": ["up_out_err_pct", "ref_low_periods"]}
+ROWS = ["step_up_out", "ref_valid_low"]
+FIGURES = "steps ff_hot gain=15.0: up_out_err_pct=0.0105, ref_low_periods=2.593\n"
+UP_MET = "row step_up_out, met on the schematic: 0.0105 % (at most 2) at ff_hot gain=15.0\n"
+REF_MET = "row ref_valid_low, met on the schematic: 2.593 periods (at most 4) at ff_hot gain=15.0\n"
+UNDER_NOT = ("row step_under_out, not measured: 1 of 1 runs gave no value: at ff_hot gain=15.0, "
+             "no line 'under_out_err_pct = number' was printed\n")
+
+
+def test_rows_follow_the_figures():
+    at_15 = recovery.rows_for("signoff/hokpilot.toml", dict(CASE, figures=["up_out_err_pct", "ref_low_periods"]))
+    at_35 = recovery.rows_for("signoff/hokpilot.toml", dict(CASE, figures=["up_out_err_pct", "under_out_err_pct"]))
+    assert sorted(at_15) == ["ref_valid_low", "step_up_out"]
+    assert sorted(at_35) == ["step_under_out", "step_up_out"]
+
+
+def test_locked_rows_come_in_through_the_include():
+    case = {"bench": "lin", "corner": "tt", "at": {"gain": 25, "pilot_khz": 20},
+            "figures": ["err_pct", "thd_dbc", "ov_resets"]}
+    assert sorted(recovery.rows_for("signoff/hokpilot.toml", case)) == ["lin", "no_reset_overload", "thd"]
+
+
+def test_no_row_for_the_figures_fails():
+    with pytest.raises(SystemExit):
+        recovery.rows_for("signoff/hokpilot.toml", dict(CASE, figures=["no_such_figure"]))
+
+
+def test_a_row_outside_the_point_is_set_aside_and_named():
+    shown, word, passed = recovery.judge_at(CASE, 1, FIGURES + UP_MET + UNDER_NOT + REF_MET, ROWS)
+    assert passed
+    assert word.startswith("met on the schematic (step_up_out, ref_valid_low)")
+    assert "step_under_out" in word
+
+
+def test_a_row_at_the_point_not_measured_fails():
+    text = FIGURES + UP_MET + UNDER_NOT + REF_MET.replace("met on the schematic: 2.593 periods", "not measured: none")
+    shown, word, passed = recovery.judge_at(CASE, 1, text, ROWS)
+    assert not passed and word.startswith("FAILED") and "ref_valid_low not measured" in word
+
+
+def test_exit_1_with_nothing_outside_unmet_fails():
+    shown, word, passed = recovery.judge_at(CASE, 1, FIGURES + UP_MET + REF_MET, ROWS)
+    assert not passed and "exit 1" in word
+
+
+def test_missing_figure_fails_even_with_rows_set_aside():
+    shown, word, passed = recovery.judge_at(CASE, 1, UP_MET + UNDER_NOT + REF_MET, ROWS)
+    assert not passed and word.startswith("FAILED")

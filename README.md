@@ -26,42 +26,44 @@ holds each period's average, or an IIR of it, for an ADC.
 
 ## Results
 
-The table below is the previous release's, before the step detector, the VALID logic and the output
-filter. This release's clean-clone sign-off run has not yet ended green: its failures and the rows
-not yet measured are in signoff/pending and in the review record (doc/review.md). Figures of the new
-blocks from the runs made so far are in doc/review.md, doc/design.md and doc/failures.md.
+From `signoff run signoff/hokpilot.toml` in `.ci/run` on a clean clone at e885dad, with an empty HOME
+(the configuration's spec table), at the five corners of the specification (tt 3.3 V 27 C; ss 3.0 V 85 C
+and -40 C; ff 3.6 V 85 C and -40 C) and 10 fixed-seed mismatch samples at tt. The verdict was SIGNOFF
+PASS: all 64 rows met at every corner they run at, and the 4 planted faults were caught. signoff prints
+its figures to four places: the row on OUTP - OUTN after REF's return reads 0 there; the same waves
+read again to more places give 0.00002% at tt (0.02 uV on a 102.9 mV reading) and 0.00005% at ss_cold
+(0.05 uV on 112.95 mV).
 
-From `signoff run signoff/hokpilot.toml` in `.ci/run` on a clean clone (the configuration's spec table,
-verdict SIGNOFF PASS: 35 rows of 35, 3 planted faults of 3, the lock compared), at the five corners of the specification (tt 3.3 V 27 C; ss 3.0 V 85 C and
--40 C; ff 3.6 V 85 C and -40 C) and 10 fixed-seed mismatch samples at tt. The column "simulated" says
-what each figure comes from, as the bench's run folder shows it: the whole chain with the drawn blocks
-(tia, accouple, gilbert, lodrv) as their extracted layouts (capacitance only) and the post-amp and bias
-block as schematics; a block bench with the drawn blocks it holds extracted; a schematic alone; or the
-Python model built from block simulations at the same corner (model/chain.py). The SNR row is a stretch
+The column "simulated" says
+what each figure comes from, as the bench's run folder shows it: the receiver to OUTP and OUTN, or the
+whole receiver with the output filter, with the drawn blocks (tia, accouple, gilbert, lodrv) as their
+extracted layouts (capacitance only) and the post-amp, bias block, step detector and output filter as
+schematics; a block bench with the drawn blocks it holds extracted; a schematic alone; or the Python
+model built from block simulations at the same corner (model/chain.py). The SNR row is a stretch
 row, an estimate from .noise of the chain because ngspice has no periodic noise analysis. signoff's own
 table says "met on the schematic" for rows whose benches also hold a schematic block, though their run
 folders show the drawn blocks "extracted by Magic". doc/datasheet.md gives every figure at every corner.
 
 | row | limit | worst | unit | at | simulated | status |
 |---|---|---|---|---|---|---|
-| Power from VDDA, pilot running, no tone (transistors) | at most 1.8 | 1.3335 | mW | tt | chain, drawn blocks extracted | met |
+| Power from VDDA, pilot running, no tone (transistors) | at most 1.8 | 1.6575 | mW | tt | whole receiver, drawn blocks extracted | met |
 | Input-referred current noise at 50 kHz, photodiode shot noise excluded (TIA, .noise) | at most 1.5 | 0.78848 | pA/rtHz | ff_hot | tia, accouple extracted | met |
 | TIA differential loop phase margin, 4 pF at each input | at least 55 | 64.93 | deg | ss_cold | tia, accouple extracted | met |
 | TIA common-mode loop phase margin, 4 pF at each input | at least 55 | 69.35 | deg | ff_cold | tia, accouple extracted | met |
 | Post-amplifier differential loop phase margin, each gain | at least 55 | 67.75 | deg | ff_hot gain=15 | accouple extracted | met |
 | Post-amplifier common-mode loop phase margin, each gain | at least 55 | 65.92 | deg | ff_cold gain=15 | accouple extracted | met |
-| Chain lower -3 dB edge, photocurrent to demodulator input, each gain | at most 5 | 0.0032924 | kHz | ff_hot gain=15 | chain, drawn blocks extracted | met |
-| Chain upper -3 dB edge, photocurrent to demodulator input, each gain | at least 150 | 272.69 | kHz | ss_hot gain=35 | chain, drawn blocks extracted | met |
-| THD at the demodulator input, tone at the top of the gain band | at most -50 | -86.2 | dBc | ff_hot gain=25 | chain, drawn blocks extracted | met |
-| Demodulated output from its best-fit line, % of reading, band ends and middle | at most 2 | 0.1352 | % | ss_cold gain=35 | chain, drawn blocks extracted | met |
-| Model against transistors, demodulated output at 50 nA pp, 25 dB | at most 3 | 0.2005 | % | tt | model, block runs with the drawn blocks extracted | met |
-| SNR at 0.2 nA pp, 10 Hz output bandwidth, shot noise included (model from .noise) | at least 20 | 25.42 | dB | ff_hot | model from .noise, chain with the drawn blocks extracted | met (stretch) |
-| Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted (typical) | at least 40, at most 160 | 81.906 | mV | tt | chain, drawn blocks extracted | met |
-| Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted | at least 40, at most 160 | 73.739 | mV | ff_cold | chain, drawn blocks extracted | met |
-| Reference settled within 5% after the supply ramp ends, fast and slow ramps | at most 100 | 0.907 | us | ss_hot ramp_us=1 | schematic | met |
+| Chain lower -3 dB edge, photocurrent to demodulator input, each gain | at most 5 | 0.0032923 | kHz | ff_hot gain=15 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Chain upper -3 dB edge, photocurrent to demodulator input, each gain | at least 150 | 272.69 | kHz | ss_hot gain=35 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| THD at the demodulator input, tone at the top of the gain band | at most -50 | -62.24 | dBc | ff_hot gain=35 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Demodulated output from its best-fit line, % of reading, band ends and middle | at most 2 | 0.1344 | % | ss_cold gain=35 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Model against transistors, demodulated output at 50 nA pp, 25 dB | at most 3 | 0.2821 | % | tt | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
+| SNR at 0.2 nA pp, 10 Hz output bandwidth, shot noise included (model from .noise) | at least 20 | 25.42 | dB | ff_hot | model from .noise, receiver with the drawn blocks extracted | met (stretch) |
+| Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted (typical) | at least 40, at most 160 | 81.177 | mV | tt | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted | at least 40, at most 160 | 73.067 | mV | ff_cold | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Reference settled within 5% after the supply ramp ends, fast and slow ramps | at most 100 | 1.064 | us | ss_hot ramp_us=1 | schematic | met |
 | Reference current after start-up, away from the zero-current state | at least 2 | 7.7702 | uA | ss_cold ramp_us=1 | schematic | met |
-| Linearity at 35 dB over 10 mismatch samples | at most 2 | 0.0819 | % | tt gain=35 sample 8 | chain, drawn blocks extracted | met |
-| THD at 35 dB band top over 10 mismatch samples | at most -50 | -80.17 | dBc | tt gain=35 sample 8 | chain, drawn blocks extracted | met |
+| Linearity at 35 dB over 10 mismatch samples | at most 2 | 0.0841 | % | tt gain=35 sample 6 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| THD at 35 dB band top over 10 mismatch samples | at most -50 | -79.17 | dBc | tt gain=35 sample 4 | receiver to OUTP and OUTN, drawn blocks extracted | met |
 | Post-amp gain at 50 kHz, follower input to output, less 15, 25 or 35 dB (review R1) | at least -1, at most 1 | -0.17833 | dB | ff_hot gain=35 | accouple extracted | met |
 | Post-amp output CM back within 20 mV of its level before, 40 us after both outputs are let go from a rail | at most 20 | 0 | mV | tt gain=15 rail=0 | accouple extracted | met |
 | C1 transfer at 50 kHz into the post-amp input (review R6) | at least 0.95 | 0.96594 |  | ff_hot | accouple extracted | met |
@@ -70,16 +72,45 @@ folders show the drawn blocks "extracted by Magic". doc/datasheet.md gives every
 | LO crossing: both quad gate lines high, shorter of the two crossings (review R5) | at least 0.2 | 0.76 | ns | ff_cold | lodrv, gilbert extracted | met |
 | LO duty cycle (review R5) | at least 45, at most 55 | 50.009 | % | ss_hot | lodrv, gilbert extracted | met |
 | Post-amp output CM reference moved by a VDDA drop from 3.6 to 3.0 V | at least -10, at most 10 | -1.318 | mV | ff_hot | schematic | met |
-| Input-referred noise at 50 kHz to the Gilbert input, 35 dB, photodiode shot noise excluded (review R8) | at most 1.5 | 0.94995 | pA/rtHz | ff_hot | chain, drawn blocks extracted | met |
-| Output shift when SETTLE falls at a tone peak, 200 nA pp at 15 dB, % of reading | at most 0.5 | 0.00027691 | % | ff_hot | chain, drawn blocks extracted | met |
-| Output shift when VDDA falls from 3.6 to 3.0 V after settling, 50 nA pp at 25 dB, % of reading | at most 2 | 0.34913 | % | ss_cold | chain, drawn blocks extracted | met |
-| POR releases the couplers at least 40 us before they are checked (review R4) | at least 40 | 79.997 | us | ss_cold ramp_us=1 | chain, drawn blocks extracted | met |
-| Coupled nodes against their references after the POR releases them (review R4) | at most 20 | 1.196 | mV | ff_hot ramp_us=1000 | chain, drawn blocks extracted | met |
-| Tone output after power-up with SETTLE held low, 50 nA pp at 25 dB (review R4) | at least 40, at most 160 | 74.053 | mV | ff_hot ramp_us=1000 | chain, drawn blocks extracted | met |
-| Model: demodulated output from its best-fit line over 16 amplitudes, 20 to 200 nA pp at 15 dB | at most 2 | 0.0846 | % | ss_cold | model, block runs with the drawn blocks extracted | met |
-| Model: demodulated output from its best-fit line over 16 amplitudes, 6 to 60 nA pp at 25 dB | at most 2 | 0.0763 | % | ss_cold | model, block runs with the drawn blocks extracted | met |
-| Model: demodulated output from its best-fit line over 16 amplitudes, 2 to 20 nA pp at 35 dB | at most 2 | 0.0859 | % | ss_cold | model, block runs with the drawn blocks extracted | met |
-| Model: Gilbert conversion gain, output per input peak, within its gain budget of 2.6 +-25% | at least 1.95, at most 3.25 | 2.532 |  | ss_hot | model, block runs with the drawn blocks extracted | met |
+| Missing-REF timer, last rising REF edge to hold, REF stopped low | at least 52, at most 78 | 52.275 | us | ff_hot | schematic | met |
+| Missing-REF timer, last rising REF edge to hold, REF stopped high | at least 52, at most 78 | 52.275 | us | ff_hot | schematic | met |
+| VALID rises 5 REF periods after rst falls | at least 4.9, at most 5.1 | 5.0004 | periods | ss_hot | schematic | met |
+| rst high time after a 3 us trip pulse, in REF periods | at least 2 | 2.675 | periods | ss_hot | schematic | met |
+| Input-referred noise at 50 kHz to the Gilbert input, 35 dB, photodiode shot noise excluded (review R8) | at most 1.5 | 0.94995 | pA/rtHz | ff_hot | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Output shift when SETTLE falls at a tone peak, 200 nA pp at 15 dB, % of reading | at most 0.5 | 0.00017657 | % | ss_hot | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Output shift when VDDA falls from 3.6 to 3.0 V after settling, 50 nA pp at 25 dB, % of reading | at most 2 | 0.34933 | % | ss_cold | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| POR releases the couplers at least 40 us before they are checked (review R4) | at least 40 | 79.997 | us | ss_cold ramp_us=1 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Coupled nodes against their references after the POR releases them (review R4) | at most 20 | 1.194 | mV | ff_hot ramp_us=1000 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Tone output after power-up with SETTLE held low, 50 nA pp at 25 dB (review R4) | at least 40, at most 160 | 73.14 | mV | ff_hot ramp_us=1 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Model: demodulated output from its best-fit line over 16 amplitudes, 20 to 200 nA pp at 15 dB | at most 2 | 0.0846 | % | ss_cold | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
+| Model: demodulated output from its best-fit line over 16 amplitudes, 6 to 60 nA pp at 25 dB | at most 2 | 0.0763 | % | ss_cold | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
+| Model: demodulated output from its best-fit line over 16 amplitudes, 2 to 20 nA pp at 35 dB | at most 2 | 0.0859 | % | ss_cold | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
+| Model: Gilbert conversion gain, output per input peak, within its gain budget of 2.6 +-25% | at least 1.95, at most 3.25 | 2.5072 |  | ss_hot | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
+| Step detector threshold, positive DC at the Gilbert input (LO static) | at least 30, at most 50 | 45.45 | mV | ss_hot | schematic | met |
+| Step detector threshold, negative DC at the Gilbert input, magnitude (LO static) | at least 30, at most 50 | 45.45 | mV | ss_hot | schematic | met |
+| Step detector trips during 10 periods of a 78 mV peak in-phase tone at the Gilbert input, twice the band top | at most 0 | 0 |  | tt | schematic | met |
+| Output filter IIR time constant with BW high, a = 1/64 | at least 48, at most 80 | 62.199 | periods | ff_hot | schematic | met |
+| Output filter integrator differential loop phase margin, sampling onto the hold capacitors | at least 55 | 71.82 | deg | tt | schematic | met |
+| Output filter integrator common-mode loop phase margin, sampling onto the hold capacitors | at least 55 | 69.63 | deg | ff_cold | schematic | met |
+| Output filter buffer differential loop phase margin, 10 pF at each output | at least 55 | 88.86 | deg | ss_cold | schematic | met |
+| Output filter buffer common-mode loop phase margin, 10 pF at each output | at least 55 | 88.72 | deg | ss_cold | schematic | met |
+| OUTP - OUTN within 2% of its settled reading over every period with VALID high, DC step of +200 nA under a band-top tone | at most 2 | 0.0168 | % | tt gain=35 | whole receiver, drawn blocks extracted | met |
+| OFP - OFN within 2% of its settled reading whenever VALID is high outside the update window, DC step of +200 nA, BW low | at most 2 | 0.3402 | % | tt gain=35 | whole receiver, drawn blocks extracted | met |
+| VALID high again after a DC step of +200 nA | at most 12 | 9.0005 | periods | tt gain=15 | whole receiver, drawn blocks extracted | met |
+| OUTP - OUTN within 2% of its settled reading over every period with VALID high, DC step of -200 nA (back to 1 uA) under a band-top tone | at most 2 | 0.0164 | % | ss_cold gain=35 | whole receiver, drawn blocks extracted | met |
+| OFP - OFN within 2% of its settled reading whenever VALID is high outside the update window, DC step of -200 nA (back to 1 uA), BW high | at most 2 | 0.0394 | % | ss_cold gain=15 | whole receiver, drawn blocks extracted | met |
+| VALID high again after a DC step of -200 nA (back to 1 uA) | at most 12 | 9.0005 | periods | tt gain=15 | whole receiver, drawn blocks extracted | met |
+| OUTP - OUTN within 2% over every period with VALID high, DC step just under the detector threshold at 35 dB, band-top tone | at most 2 | 1.5981 | % | ss_cold gain=35 | whole receiver, drawn blocks extracted | met |
+| OFP - OFN within 2% whenever VALID is high, DC step just under the detector threshold at 35 dB, band-top tone, BW high | at most 2 | 0.2897 | % | ss_cold gain=35 | whole receiver, drawn blocks extracted | met |
+| No reset for the DC step just under the detector threshold, band-top tone | at most 0 | 0 |  | tt gain=35 | whole receiver, drawn blocks extracted | met |
+| VALID low within 4 periods of the last rising REF edge when REF stops | at most 4 | 3.8395 | periods | ss_cold gain=15 | whole receiver, drawn blocks extracted | met |
+| OUTP - OUTN within 2% over every period with VALID high after REF returns from a 200 us stop | at most 2 | 0 | % | tt gain=15 | whole receiver, drawn blocks extracted | met |
+| OFP - OFN within 2% whenever VALID is high after REF returns from a 200 us stop, BW high | at most 2 | 0.0248 | % | ss_cold gain=15 | whole receiver, drawn blocks extracted | met |
+| OFP - OFN from its best-fit line, % of reading, band ends and middle | at most 2 | 0.1308 | % | ss_cold gain=25 | whole receiver, drawn blocks extracted | met |
+| OFP - OFN peak-to-peak outside the 1.5 us update window, % of reading, each tone step | at most 0.1 | 0.0003 | % | ss_cold gain=25 | whole receiver, drawn blocks extracted | met |
+| OFP - OFN within 1% of its final reading one period after OUTP - OUTN settles, amplitude step to the band top | at most 1 | 0.0454 | % | tt gain=25 | whole receiver, drawn blocks extracted | met |
+| No reset during 5 periods of a tone at twice the band top | at most 0 | 0 |  | tt gain=15 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Model against transistors, OFP - OFN at 50 nA pp, 25 dB | at most 3 | 1.2116 | % | tt | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
 
 Each drawn block's own sign-off ends SIGNOFF PASS with zero DRC errors, an LVS match and its row on the
 extracted netlist at every corner: `signoff run signoff/tia.toml` (30 devices, 7 ports, 912 fF of
@@ -87,8 +118,12 @@ wiring, noise 0.788 pA/rtHz worst at ff_hot, its layout fault caught), `signoff/
 devices, 8 ports, 71.6 fF, C2 transfer 0.9601 worst at ff_cold), `signoff/gilbert.toml` (12 devices,
 11 ports, 209.9 fF, tail margin 259.5 mV worst at ss_hot, its crossed-LO layout fault caught) and
 `signoff/lodrv.toml` (28 devices, 5 ports, 30.6 fF, LO crossing 0.72 ns worst at ff_cold). doc/design.md holds the chain's levels,
-bands, error budget and the model; doc/sweeps.md, doc/dynamic_range.md, doc/crossings.md, doc/stress.md
-and doc/release_phases.md hold the runs outside CI.
+bands, error budget and the model; doc/sweeps.md, doc/dynamic_range.md, doc/crossings.md, doc/stress.md,
+doc/release_phases.md and doc/recovery.md hold the runs outside CI. In the last `make recovery`
+(simulated at 6faffac) all 21 runs met their rows: the step and filter benches at ss_hot, ff_hot and
+ff_cold (worst: OUTP - OUTN 1.19% high in the period holding a +200 nA step at ss_hot, 15 dB, before
+VALID falls; 1.79% for the step just under the threshold at ss_hot, 35 dB), and lin and filt at 25 dB
+with a 20 and a 100 kHz pilot at tt, ss_cold and ss_hot (lin within 0.121%, OFP - OFN within 0.189%).
 
 ## Commands
 
@@ -112,6 +147,7 @@ Outside CI, each writing its record in doc/:
 | `make dynamic-range` | the model's smallest and largest tone at each gain and corner | doc/dynamic_range.md |
 | `make crossings` | each block's shortest benches at the corner crossings, the LO driver at every skewed MOS corner, the chain (tone, lin at 35 dB) at every corner | doc/crossings.md |
 | `make stress` | 48 chain decks with seeded random SETTLE release phases, gains and tone steps at ff_cold, ss_cold and fs_cold_3v6 | doc/stress.md |
+| `make recovery` | the step-recovery bench (15 and 35 dB) and the filter's bench at ss_hot, ff_hot and ff_cold; lin and filt at 25 dB with a 20 and a 100 kHz pilot at tt, ss_cold and ss_hot | doc/recovery.md |
 | `make release-phases` | the tone bench with SETTLE falling at other phases | doc/release_phases.md |
 | `make datasheet` | the datasheet's tables and curves from the last `make signoff` and `make sweeps` | doc/datasheet.md, doc/*.png |
 | `make layout-png` | a picture of each drawn block | doc/*_layout.png |
@@ -140,15 +176,23 @@ in signoff/ (the chain, and each drawn block alone), prints signoff/pending and 
 | REF | in | VDDA CMOS | pilot reference, 50 kHz, high while the photocurrent is above its mean |
 | G1 G0 | in | VDDA CMOS | gain: 00 15 dB, 01 25 dB, 1x 35 dB |
 | SETTLE | in | VDDA CMOS | high: both couplers held at their references. Hold at least 2 periods after a gain change; VALID rises 5 periods after the release. REF must run for the release |
-| BW | in | VDDA CMOS | output filter mode: low, OFP - OFN holds the last whole period's average; high, a first-order IIR of those averages, a = 1/64 (about 64 periods). Latched while LO is high |
+| BW | in | VDDA CMOS | output filter mode: low, OFP - OFN holds the last period's average; high, a first-order IIR of those averages, a = 1/64 (about 64 periods). Latched while LO is high |
 | OUTP OUTN | out | about VDDA - 0.7 V | V(OUTP) - V(OUTN) rises with the in-phase tone; the benches load each pin with 10 pF |
-| OFP OFN | out | about vcmp, 1.4 to 1.6 V | the output filter: V(OFP) - V(OFN) is about 3.9 times the whole-period average of V(OUTP) - V(OUTN) at 50 kHz, updated within 1 us after each rising REF edge and held between; 10 pF each |
+| OFP OFN | out | about vcmp, 1.4 to 1.6 V | the output filter: V(OFP) - V(OFN) is about 3.9 times the average of V(OUTP) - V(OUTN) over the period before each rising REF edge (less the 0.8 us of the last update), at 50 kHz, updated within 1 us after the edge and held between; 10 pF each |
 | VALID | out | VDDA CMOS | high when a reading counts: low while the couplers are reset (SETTLE, POR, a DC light step seen by the step detector) and for 5 periods after their release, and low while REF is missing |
 
 The firmware reads either output while VALID is high and subtracts the zero-tone reading of the same gain;
 doc/datasheet.md gives the whole sequence. A DC photocurrent step that puts more than about 40 mV of DC
 at the Gilbert input trips the step detector, which resets the couplers as SETTLE would, so the firmware
 need not know that the light moved: it waits for VALID.
+
+![OUTP - OUTN, OFP - OFN, rst and VALID through a +200 nA DC step](doc/steps.png)
+
+Through a +200 nA DC step at 35 dB under a 20 nA pp tone, SETTLE low, BW low, at tt (bench steps, whole
+receiver with the drawn blocks extracted, from the clean-clone sign-off run at e885dad; the plot is
+written by scripts/datasheet.py): the detector resets the couplers, VALID stays low until 5 periods
+after their release, and OUTP - OUTN is within 0.017% and OFP - OFN within 0.34% of their settled
+readings whenever VALID is high.
 
 The couplers are released at the first rising LO edge after SETTLE falls and the POR is done, so C1 stores
 no tone. At power-up the POR holds them until VDDA is about 2.7 V and the reference has settled, plus
@@ -171,8 +215,13 @@ on the whole receiver took 975 s. The plan's budget was 120 s a chain transient:
 the bias block's logic take the chain from 190 to 404 transistors, and the filter's update events
 about double the time points of each period. The decks keep ngspice's default solver; KLU, which ran
 an earlier chain about 35% faster, is left for the run-time work of the receiver's assembly, with the
-start check and the whole-run comparison the plan asks for first. CI's time is in the closing record of
-the last clean-clone run below.
+start check and the whole-run comparison the plan asks for first. The last clean-clone CI (e885dad,
+`.ci/run` with an empty HOME) took 6359 s on the 8 cores, 5420 s of it the chain configuration's spec
+rows and 912 s its planted faults; the README's two commands ran on another fresh clone beside its last
+19 minutes. The aim is 30 minutes (review B5), not met. In that run the step decks took 2328 to 2636 s
+each on one thread (tt and ss_cold, 15 and 35 dB), the filter's deck 1416 s (tt) and 1519 s (ss_cold),
+the power-up deck on the 1 ms ramp 1327 to 1386 s and the lin deck at 35 dB, ss_cold, 447 s (from the
+run folders' file times); the step decks set the spec rows' time.
 
 ## Layout
 

@@ -391,3 +391,42 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   'No such file or directory' for via_stack_code_pre.py in the temporary folder: the kit's PCell library writes that file in
   the temporary folder as it loads and removes it after, so one drawing removed the other's. The fault
   then read as not caught. Fix: the Makefile gives each drawing a temporary folder of its own (TMPDIR).
+- **The filtered output kept part of a step that came with a rising LO edge.** Row step_up_filt (bench
+  steps, +200 nA on a rising LO edge, BW low) read OFP - OFN 2.3% and 7.9% high at tt (15 and 35 dB), 2.9%
+  and 9.2% at ss_cold, for the 0.2 period before the detector pulled VALID low. Cause: the integrator
+  kept its input through the 0.5 us sample, so the dump at that edge held 0.5 us of the step on top of
+  the period before it. Fix: a transmission gate in each input resistor's path, open while the sample
+  is taken (netlist/ofilt.sp); the window is now the period less the sample and the reset (19.2 us at
+  tt), and the integrating capacitors went from 1.72 to 1.68 pF to keep the gain: ofilt_op at tt 3.9076
+  against 3.9185, IIR 62.98 periods, window closing 0.002 us after the edge. Scratch run of bench steps at
+  tt and ss_cold, 35 dB: step_up_filt 0.34% and 0.34%.
+- **Power-up at ss_cold on the 1 ms ramp stopped on 'timestep too small'** at 278 us (VDDA 0.83 V),
+  naming xchip.xbias.px1, once the VALID and timer logic were in the bias block; rows powerup_release,
+  powerup_couple and powerup_tone then had no figure there. The last accepted points (a scratch copy of
+  the deck at ss_cold, saving every node) show the missing-REF timer's comparator turning hold over at
+  that supply, its second stage moving at 2.5 V/us, with no node out of range; the bias core's nodes
+  were smooth. Cause: numerical. The Newton iterates ran off inside one 50 ns step, and ngspice retries
+  from the failed iterate. gmin 1e-11 and maxord 2 stopped at the same time point, reltol 1e-4 with
+  10 fF on every node at 312 us and 1 TOhm on every node at 311.6 us. Fix: the power-up deck takes
+  steps of at most 10 ns on the 1 ms ramp (bench/powerup.sp); scratch runs of the deck on the 1 ms ramp:
+  ss_cold released 160 us before the check, couplers within 0.269 mV, tone 89.150 mV; tt 300 us,
+  0.534 mV, 81.180 mV; ff_hot 400 us, 1.194 mV, 73.143 mV (about 15 minutes a run on one thread).
+- **Two sign-off runs were killed for memory.** In the clean-clone sign-off run at 73e46f4 the power-up
+  deck at tt on the 1 ms ramp and the step deck at tt, 15 dB, ended with exit -9 from the machine's
+  out-of-memory killer, so their rows had no figure and the verdict was SIGNOFF FAIL. Cause: both decks
+  kept every node of the whole receiver, about 5 GB of vectors a run at 10 ns steps, and eight such runs
+  shared 24 GB with `make recovery` running beside the sign-off. Fix: both decks `save` only the nodes
+  their measurements read (bench/powerup.sp, bench/steps.sp). The `make recovery` runs beside the sign-off
+  at 73e46f4, at the lowest priority, got so little of the cores that signoff's per-run time-out ended 8
+  of the 21. The clean-clone sign-off at e885dad, with the save lists and no `make recovery` beside it,
+  gave every figure and ended SIGNOFF PASS.
+- **The README's first command timed out in the model bench.** `make build chain` on a fresh clone
+  with an empty HOME, at 7bff913 with `make recovery` running its eight simulations on the 8 cores,
+  stopped with every model row "not measured": the model command had not finished after its 20
+  minutes. Cause: at tt the command runs the blocks and then the whole receiver's tone transient for
+  the comparison, which alone takes about 12 minutes on one thread; in the clean-clone CI at e885dad
+  the command took 1004 s at tt, so a loaded machine pushes it past 20 minutes. Fix: the model bench
+  is allowed 45 minutes (signoff/hokpilot.toml). The run time itself is left for the chain's run-time
+  work (the model's block figures from a bench of the block simulations alone). The two commands then
+  passed on a fresh clone at c8b0bc8 with an empty HOME and nothing else running (the model command
+  956 s at tt; 200 tests).

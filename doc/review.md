@@ -11,7 +11,7 @@ signoff/pending.
 | R1 | follower gain left out of the gain budget | row pa_gain (pa_loop: follower input to post-amp output at 50 kHz, each gain); rows tone_tt and tone | gain less nominal: -0.0003, -0.003, -0.003 dB at 15, 25, 35 dB; tone 81.9 mV |
 | R2 | second supply and 1.2 V logic | tests/test_netlists.py in `make test`: kit devices only in every leaf, top pins VDDA VSS IIN REF G1 G0 SETTLE OUTP OUTN | passes |
 | R3 | Gilbert tail out of headroom at ss_cold | row gilbert_tail (worst Vds - Vdsat of the sinks over a stepped transient, every corner); row lin at ss_cold | 315 mV at tt, 273 mV at ss_cold (drawn Gilbert cell); lin 0.135% at ss_cold, every gain |
-| R4 | power-up without SETTLE | rows powerup_release, powerup_couple, powerup_tone (from zero, SETTLE low, 1 us and 1 ms ramps, at tt, ss_cold and ff_hot) | released 120 us and 320 us before the check (1 us and 1 ms ramps); coupled nodes within 0.36 and 0.54 mV; tone 81.9 mV |
+| R4 | power-up without SETTLE | rows powerup_release, powerup_couple, powerup_tone (from zero, SETTLE low, 1 us and 1 ms ramps, at tt, ss_cold and ff_hot) | clean-clone sign-off run at e885dad: 1 us ramp: released 129.1 us before the check at tt, 80.0 us at ss_cold, 160.0 us at ff_hot; coupled nodes within 0.35, 0.27 and 0.43 mV; tone 81.18, 89.14 and 73.14 mV. 1 ms ramp: 300.0, 160.0 and 400.0 us; 0.534, 0.269 and 1.194 mV; 81.18, 89.15 and 73.14 mV |
 | R5 | level shifters at skewed corners | rows lo_overlap and lo_duty (every corner); `make crossings` at mos_sf and mos_fs, 3.0 and 3.6 V, -40 and 85 C (doc/crossings.md) | overlap 1.13 ns, duty 50.007% (drawn LO driver into the drawn quad); skewed corners in doc/crossings.md, all met, never both low |
 | R6 | coupling caps too small for their node | rows coupler_c1 and coupler_c2 (transfer at 50 kHz into the real load, every corner) | C1 0.970, C2 0.965 (drawn coupler) |
 | R7 | chain transients do not fit CI | one lin transient timed at ss_cold; the CI time | 108 s on one thread with the four drawn blocks extracted, 95 s with the TIA alone (README); CI time in the README |
@@ -26,14 +26,14 @@ signoff/pending.
 | U3 | band's lower edge said to be the operating-point chokes' | band bench: each coupler's corner in place and the edge they make together (`edge_over_couplers`), every corner and gain; row band_low | the chokes never acted (redefined to 1e30 H); edge over the couplers' edge 1.001 at 15 dB, 0.982 at 35 dB (0.971 to 1.002 over every corner and gain) |
 | U4 | README's commands fail on a fresh machine | `make build chain` and `make test` on a fresh clone with an empty HOME | on a fresh clone with an empty HOME and no $PYTHON_EXE: the virtual environment made with the klayout wheel, four GDS drawn, tone 81.906 mV, model against chain 0.2005%, 146 tests passed, 6.0 minutes in all |
 | B3 | a step detector would load C2's coupled nodes | row coupler_c2 on the drawn coupler (signoff/accouple.toml and the chain's configuration); the Gilbert cell's LVS with sensep and sensen among its eleven ports (signoff/gilbert.toml) | C2 transfer 0.9654 at tt, 0.9601 worst (ff_cold); LVS match, 12 devices and 11 ports |
-| B1 | detector threshold against the wrong compression | rows step_up_out, step_down_out, step_up_valid, step_down_valid (+-200 nA at 15 and 35 dB under a band-top tone, SETTLE low, bench steps, tt and ss_cold); rows step_under_out, step_under_quiet (6 nA at 35 dB); rows stepdet_thr_pos, stepdet_thr_neg (bench stepdet, every corner); `make recovery` at the other corners (doc/recovery.md) | stepdet threshold 35.1 to 45.5 mV over the corners (clean-clone sign-off run). The step rows gave no figure in that run (the bench read its zero-tone step before VALID rose); its waveforms read again with the mended window: OUTP - OUTN within 0.017% after +-200 nA at tt and ss_cold, VALID back after 9.0 periods, the 6 nA step 1.32% (tt) and 1.60% (ss_cold) with no reset; OFP - OFN misses after the +200 nA step (signoff/pending) |
-| B2 | VALID wrong with BW high and with REF stopped | rows step_up_filt (BW low), step_down_filt (BW high); rows ref_valid_low, ref_return_out, ref_return_filt (REF stopped low for 200 us at 15 dB, BW high); rows bias_timer, bias_timer_high, valid_delay (bench bias_valid, every corner) | timer 52.3 to 77.3 us, VALID 5.000 periods after the release (bench bias_valid, every corner, `signoff sim` after the keeper change); REF stopped: VALID low after 3.18 periods (tt) and 3.84 (ss_cold), both outputs within 0.007% after it returns (steps waveforms read again, as B1); OFP - OFN after -200 nA with BW high within 0.17% |
-| B4 | filter input resistors load OUTP/OUTN; integrator input range | row model_agree and model_filt_agree (model bench at tt, its Gilbert bench with the filter's input network, compared with the whole receiver); row gilbert_tail (gilbert_op with the same network); rows ofilt_iir, ofilt_int_pm, ofilt_int_cm_pm (every corner, 3.0 V at the ss corners) | model against the whole receiver 0.278% on OUTP - OUTN and 1.637% on OFP - OFN at tt (clean-clone sign-off run); filt rows at tt and ss_cold: 0.077% and 0.129% from the line, ripple 0.0001% and 0.0002%, settling 0.028% and 0.018% |
+| B1 | detector threshold against the wrong compression | rows step_up_out, step_down_out, step_up_valid, step_down_valid (+-200 nA at 15 and 35 dB under a band-top tone, SETTLE low, bench steps, tt and ss_cold); rows step_under_out, step_under_quiet (6 nA at 35 dB); rows stepdet_thr_pos, stepdet_thr_neg (bench stepdet, every corner); `make recovery` at the other corners (doc/recovery.md) | stepdet threshold 35.05 to 45.45 mV over the corners; after +-200 nA, OUTP - OUTN within 0.017% whenever VALID is high and VALID back after 9.0 periods (tt and ss_cold, each at 15 and 35 dB); the 6 nA step 1.32% (tt) and 1.60% (ss_cold) with no reset (clean-clone sign-off run at e885dad). `make recovery` (simulated at 6faffac, judged by scripts/recovery.py at c8b0bc8) at ss_hot, ff_hot and ff_cold (doc/recovery.md, 21 runs, all met): OUTP - OUTN within 1.19% after +200 nA at ss_hot, 15 dB (the period that holds the step, which ends before VALID falls) and within 0.02% elsewhere, VALID back after 8.0 to 9.0 periods, the 6 nA step 0.90 to 1.79% (worst ss_hot) with no reset |
+| B2 | VALID wrong with BW high and with REF stopped | rows step_up_filt (BW low), step_down_filt (BW high); rows ref_valid_low, ref_return_out, ref_return_filt (REF stopped low for 200 us at 15 dB, BW high); rows bias_timer, bias_timer_high, valid_delay (bench bias_valid, every corner) | timer 52.27 to 77.31 us, VALID 5.000 periods after the release (bench bias_valid, every corner); OFP - OFN after +200 nA with BW low within 0.34% (tt and ss_cold, 35 dB; 7.9% and 9.2% before the filter cut its input during the sample, doc/failures.md) and 0.10% (15 dB); after -200 nA with BW high within 0.04%; REF stopped: VALID low after 3.18 (tt) and 3.84 (ss_cold) periods, OUTP - OUTN 0.0000% (to the four places printed) and OFP - OFN 0.015% and 0.025% from their readings after it returns (clean-clone sign-off run at e885dad) |
+| B4 | filter input resistors load OUTP/OUTN; integrator input range | row model_agree and model_filt_agree (model bench at tt, its Gilbert bench with the filter's input network, compared with the whole receiver); row gilbert_tail (gilbert_op with the same network); rows ofilt_iir, ofilt_int_pm, ofilt_int_cm_pm (every corner, 3.0 V at the ss corners) | model against the whole receiver 0.282% on OUTP - OUTN and 1.212% on OFP - OFN at tt; filt rows at tt and ss_cold: 0.079% and 0.131% from the line, ripple 0.0001% and 0.0003%, settling 0.045% and 0.031% (clean-clone sign-off run at e885dad) |
 | C2 | missing-REF timer outside its window | rows bias_timer and bias_timer_high (bench bias_valid, every corner, 52 to 78 us) | 52.3 to 77.3 us (as B2) |
 | C4 | VALID rising on an empty integrator when REF returns | rows ref_valid_low, ref_return_out, ref_return_filt (bench steps at 15 dB, BW high) | see B1 and B2 |
 | V1 | a step inside a period, or under the threshold | rows step_under_out, step_under_filt; the datasheet's step-recovery section | see B1 and B2 |
 | V2 | the filter in every chain transient: run time and NaN stops | model bench at tt on the whole receiver; tests/test_netlists.py; doc/failures.md | whole receiver and load model agree on OUTP - OUTN within 0.001% (tone deck at tt, scratch); tests pass |
-| B5 | new rows would not fit CI | one chain transient timed with the four blocks drawn; CI's time (README) | lin at 35 dB, ss_cold: 108 s on one thread with four blocks extracted, 95 s with the TIA alone; CI 1261 s on a clean clone, all five configurations SIGNOFF PASS |
+| B5 | new rows would not fit CI | one chain transient timed with the four blocks drawn; CI's time (README) | lin at 35 dB, ss_cold: 428 s on one thread with the new blocks (README), 447 s in CI; CI 6359 s on a clean clone at e885dad (spec rows 5420 s, planted faults 912 s; each step deck 2328 to 2636 s), against the 30-minute aim: not met |
 
 The review's hand checks (TIA loop, TIA noise at ff_hot, resistor flicker, post-amp bandwidth at 35 dB and
 loop at 15 dB, chain upper edge at ss_hot, THD at 39 mV) are covered by the locked rows tia_pm, noise,
