@@ -73,12 +73,12 @@ release-phases: build
 # the model's sweep of every band at every corner beside the chain's lin steps, outside CI;
 # writes doc/sweeps.md and doc/sweeps.tsv
 sweeps: build
-	$(SIM) model lin --samples 0 -j 4 --out build/sweeps
+	$(SIM) model_blocks lin --samples 0 -j 4 --out build/sweeps
 	$(PYTHON) scripts/records.py sweeps build/sweeps
 
 # the model's smallest and largest tone at each gain and corner, outside CI; writes doc/dynamic_range.md
 dynamic-range: build
-	$(SIM) model -j 4 --out build/dynamic
+	$(SIM) model_blocks -j 4 --out build/dynamic
 	$(PYTHON) scripts/records.py dynamic build/dynamic
 
 # the datasheet's tables and curves from the last `make signoff` and `make sweeps`

@@ -28,7 +28,7 @@ CHARGE = 1.602176634e-19
 PHOTOCURRENT = 1e-6
 
 # SOURCES BY BENCH
-MODEL_BENCHES = {"model": "model", "snr": "model from .noise"}
+MODEL_BENCHES = {"model": "model", "model_blocks": "model", "snr": "model from .noise"}
 CHAIN_BENCHES = ("power", "tone", "lin", "band", "chain_noise", "release", "supply", "powerup", "steps", "filt")
 TIA_BENCHES = ("tia_noise", "tia_loop")
 BLOCK_BENCHES = ("pa_loop", "pa_kick", "coupler", "gilbert_op", "lodrv", "bias_op", "startup", "bias_valid", "stepdet",
@@ -499,7 +499,7 @@ def view_sentence(netlists, cells):
         return "The run says nothing of the chain's netlists."
     kinds = {"c": "capacitance only", "rc": "resistance and capacitance"}
     extracted = [cell for cell, view in netlists.items() if view == "extracted"]
-    models = " The rows of benches model and snr come from the Python model."
+    models = " The rows of benches model, model_blocks and snr come from the Python model."
     if not extracted:
         return "Every block is a schematic with estimated wire loads." + models
     parasitics = {c.get("name"): c.get("parasitics") for c in cells}

@@ -29,7 +29,7 @@ def test_model_read_between_its_points():
 
 def write_run(root, corner_lines, lin_rows):
     for corner in records.CORNERS:
-        folder = root / "spec" / "model" / corner
+        folder = root / "spec" / "model_blocks" / corner
         folder.mkdir(parents=True)
         (folder / "model_sweep.txt").write_text("# gain_db ipp_na out_mv err_pct\n" + corner_lines)
         for gain in records.GAINS:

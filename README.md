@@ -136,7 +136,10 @@ build/gds/ from its script in layout/ (every bench that holds a drawn block simu
 the chain needs them). `make chain` runs the tone bench, the lin bench
 at 15, 25 and 35 dB and the model bench at tt through `signoff sim`; the model bench prints the model's
 reading of 50 nA pp at 25 dB beside the transistor chain's and their difference, and the table at the end
-is the demodulated output, less the zero-tone output, against the tone amplitude. `make signoff` runs the
+is the demodulated output, less the zero-tone output, against the tone amplitude. The model's own rows
+(its linearity in each band, the Gilbert cell's gain) come from bench model_blocks, which runs the block
+simulations alone at every corner; bench model adds the whole receiver's tone transient and runs at tt
+only. `make signoff` runs the
 whole sign-off, and `make bench BENCH=tia_loop CORNER=ss_cold` one bench at one corner.
 
 Outside CI, each writing its record in doc/:
@@ -243,7 +246,7 @@ these pictures from the GDS that `make build` writes.
 | layout/ | one layout script a drawn block (klayout.db: tia, accouple, gilbert, lodrv) and the script that draws their pictures |
 | bench/ | ngspice decks, one per figure group; chain.inc holds the photodiode, pins and loads around the top |
 | measure/ | Python measurement code run after decks (loop gain, linearity and THD, settling) and the TIA loop bench's command |
-| model/ | the chain model (chain.py), its bench (bench.py), the noise equations (noise.py) and the SNR estimate's bench (snr.py) |
+| model/ | the chain model (chain.py), its block bench (blocks.py), its comparison with the receiver (bench.py), the noise equations (noise.py) and the SNR estimate's bench (snr.py) |
 | tests/ | pytest tests; tests/cases holds own inputs, tests/faults the planted faults |
 | signoff/ | the configurations (the chain, and each drawn block alone), the locked limits and the pending list |
 | corners/ | the corner crossings and the stress decks' bench, a configuration that CI does not run |
