@@ -24,6 +24,11 @@ vamp amp 0 pwl(0 0 {10 * period} 0 {10 * period + 1n} {top / 10} {18 * period} {
 let p = period
 let t_end = 39 * p
 tran $&tstep $&t_end 0 50n
+* the start (bench/start.inc): rst must fall at the first rising LO edge after SETTLE's first fall
+let start_pin = v(SETTLE) - 0.5 * v(VDDA)
+let start_at = -1
+meas tran start_at when start_pin=0 fall=1
+.include bench/start.inc
 let tend = time[length(time) - 1]
 if tend < t_end - 1n
   echo "lin: the run stopped at $&tend s"

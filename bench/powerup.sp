@@ -9,10 +9,13 @@ hokpilot powerup: all-zero start, VDDA ramp of {ramp_us} us, SETTLE held low, th
 .csparam tramp = {ramp}
 .csparam tcheck = {check}
 .csparam tstop = {check + 320u}
-* At most 10 ns a step on the 1 ms ramp: with 50 ns, ss_cold stopped on 'timestep too small' with
+* At most 10 ns a step. On the 1 ms ramp with 50 ns, ss_cold stopped on 'timestep too small' with
 * NaN iterates at VDDA 0.83 V, where the missing-REF timer's comparator turns hold over in the
-* bias block; 10 ns steps ran through (scratch run of this deck at ss_cold). The 1 us ramp keeps 50 ns.
-.csparam tmax = {ramp_us > 100 ? 10n : 50n}
+* bias block; 10 ns steps ran through (scratch run of this deck at ss_cold). On the 1 us ramp with
+* 50 ns at tt, the release flip-flop's slave lost its state inside the step across the POR's end,
+* so rst fell with the POR at 90.94 us instead of at the next rising LO edge (100 us); with 10 ns
+* steps the slave holds and rst falls at 100.003 us (scratch runs of this deck cut to 125 us).
+.csparam tmax = 10n
 
 vdda VDDA 0 pwl(0 0 {ramp} {vdd})
 vsettle sets 0 0
@@ -23,8 +26,13 @@ vamp amp 0 pwl(0 0 {check + 160u} 0 {check + 160.001u} 50)
 
 .control
 * only what is read: every node over 150 000 time points of the 1 ms ramp took 5 GB
-save v(OUTP) v(OUTN) v(xchip.rst) v(xchip.ap) v(xchip.an) v(xchip.dp) v(xchip.dn) v(xchip.vcm1) v(xchip.vcmd)
+save v(OUTP) v(OUTN) v(xchip.rst) v(lop) v(VDDA) v(xchip.xbias.busy2) v(xchip.ap) v(xchip.an) v(xchip.dp) v(xchip.dn) v(xchip.vcm1) v(xchip.vcmd)
 tran 20n $&tstop 0 $&tmax uic
+* the start (bench/start.inc): rst must fall at the first rising LO edge after the POR ends
+let start_pin = v(xchip.xbias.busy2) - 0.5 * v(VDDA)
+let start_at = -1
+meas tran start_at when start_pin=0 fall=last
+.include bench/start.inc
 let vout = v(OUTP) - v(OUTN)
 meas tran released when v(xchip.rst)=1.5 fall=last
 let por_us = (released - tramp) * 1e6

@@ -15,6 +15,11 @@ vamp amp 0 pwl(0 200 260u 200 260.001u 0 520u 0 520.001u 200 680u 200)
 
 .control
 tran 20n 680u 0 50n
+* the start (bench/start.inc): rst must fall at the first rising LO edge after SETTLE's first fall
+let start_pin = v(SETTLE) - 0.5 * v(VDDA)
+let start_at = -1
+meas tran start_at when start_pin=0 fall=1
+.include bench/start.inc
 let vout = v(OUTP) - v(OUTN)
 meas tran peak avg vout from=160u to=260u
 meas tran zero avg vout from=420u to=520u

@@ -10,8 +10,8 @@ vdda VDDA 0 {vdd}
 * SEQUENCE
 * In periods: SETTLE until 1.75, no tone until 10, the tone from 10 with SETTLE
 * again until 11.75 (release at 12), so both BW modes start from a held reading; zero-tone reading
-* 8-10 and settled reading 17-20 (VALID high from 8 and 17: in the sign-off run at tt the first
-* release came at the third rising LO edge, not the second). +200 nA at 20, back to 1 uA at 33. At
+* 8-10 and settled reading 17-20 (VALID high from 7 and 17; bench/start.inc checks the first
+* release, at 2). +200 nA at 20, back to 1 uA at 33. At
 * 35 dB a step just under the detector's threshold at 46 to the end at 53; at 15 dB REF stops after
 * its rising edge at 45 and runs again from 56, to the end at 66. BW is low to 30 and high from 30, so
 * the +200 nA step runs with the hold written directly and the rest with the IIR. Each step lands on a rising LO edge,
@@ -37,8 +37,13 @@ vamp amp 0 pwl(0 0 {10 * period} 0 {10 * period + 1n} {top})
 
 .control
 * only what is read: every node of the whole receiver took about 5 GB a run
-save v(OUTP) v(OUTN) v(OFP) v(OFN) v(lop) v(VALID) v(VDDA) v(xchip.rst)
+save v(OUTP) v(OUTN) v(OFP) v(OFN) v(lop) v(VALID) v(VDDA) v(xchip.rst) v(SETTLE)
 tran 20n $&t_end 0 50n
+* the start (bench/start.inc): rst must fall at the first rising LO edge after SETTLE's first fall
+let start_pin = v(SETTLE) - 0.5 * v(VDDA)
+let start_at = -1
+meas tran start_at when start_pin=0 fall=1
+.include bench/start.inc
 let tend = time[length(time) - 1]
 if tend < t_end - 1n
   echo "steps: the run stopped at $&tend s"

@@ -21,6 +21,11 @@ vamp amp 0 pwl(0 0 200u 0 200.001u {a1} 360u {a1} 360.001u {a2} 520u {a2} 520.00
 
 .control
 tran 20n 680u 0 50n
+* the start (bench/start.inc): rst must fall at the first rising LO edge after SETTLE's first fall
+let start_pin = v(SETTLE) - 0.5 * v(VDDA)
+let start_at = -1
+meas tran start_at when start_pin=0 fall=1
+.include bench/start.inc
 let vout = v(OUTP) - v(OUTN)
 meas tran v0 avg vout from=100u to=200u
 meas tran v1 avg vout from=260u to=360u

@@ -18,3 +18,12 @@ saidc2n xchip.xc2.midn xchip.vcmd aid 0 aidswitch
 * stepping converged at all fifteen sign-off and crossing corners. The AC decks converge the other
 * way round, so this stays with the transient aid.
 .options noopiter
+
+* The step-hold register (two counting stages and tripheld) holds either empty or full while REF is
+* static, and the operating point took it full (steps and power at tt): rst then waited for three
+* falling LO edges to empty it and fell a period late, at the third rising edge instead of the
+* second. A .nodeset did not hold it; .ic holds these nodes through the operating point only. A
+* receiver whose REF has been running has the register empty.
+.ic v(xchip.xbias.count1_master)=0 v(xchip.xbias.count1_slave)={vdd} v(xchip.xbias.count1)=0
+.ic v(xchip.xbias.count2_master)=0 v(xchip.xbias.count2_slave)={vdd} v(xchip.xbias.count2)=0
+.ic v(xchip.xbias.tripheld_master)=0 v(xchip.xbias.tripheld_slave)={vdd} v(xchip.xbias.tripheld)=0

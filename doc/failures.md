@@ -430,3 +430,25 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   work (the model's block figures from a bench of the block simulations alone). The two commands then
   passed on a fresh clone at c8b0bc8 with an empty HOME and nothing else running (the model command
   956 s at tt; 200 tests).
+
+## Start of the chain transients
+
+- **rst released a period late in the step and power decks.** With the start check in every chain
+  transient deck (bench/start.inc), bench steps at tt, 15 dB (cut to 4 periods) and bench power at tt
+  printed no figure: SETTLE fell at 35 us, but rst fell at the rising LO edge at 60 us, not at 40 us.
+  The same late release was behind the step deck's old note that its first release came at the third
+  rising LO edge. Cause: the step-hold register (count1, count2, tripheld) has two states that hold
+  while REF is static, empty and full, and the operating point with REF low took it full; the register
+  then emptied over three falling LO edges and kept the reset request up to 50 us. A .nodeset to the
+  empty state did not hold it. Fix: bench/tran_aid.inc holds the register's nodes empty through the
+  operating point with .ic (released at the run's start), as a receiver whose REF has been running has
+  it. The cut step deck then released at 40.0026 us.
+- **rst fell with the POR, not at an LO edge, in the power-up deck on the 1 us ramp.** The start check
+  stopped bench powerup at tt on the 1 us ramp: rst fell at 90.937 us, 2 ns after the POR ended and
+  9 us before the next rising LO edge. Row powerup_release had read this early fall as 129.1 us before
+  the check in the runs before. Cause: numerical. With steps of up to 50 ns the release flip-flop's
+  slave, which holds through its weak keeper while the clock is low, lost its state inside the step
+  that crossed the POR's end (sa fell from 3.3 V at 90.918 us with no clock edge). With steps of at
+  most 10 ns the slave holds, and rst falls at 100.003 us, 0.8 ns after the LO edge (scratch runs of the
+  deck cut to 125 us at tt; 2 ns steps stopped on 'timestep too small' at 0.33 us). Fix: the power-up
+  deck takes steps of at most 10 ns on both ramps, as it already did on the 1 ms ramp.

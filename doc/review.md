@@ -29,8 +29,11 @@ signoff/pending.
 | B1 | detector threshold against the wrong compression | rows step_up_out, step_down_out, step_up_valid, step_down_valid (+-200 nA at 15 and 35 dB under a band-top tone, SETTLE low, bench steps, tt and ss_cold); rows step_under_out, step_under_quiet (6 nA at 35 dB); rows stepdet_thr_pos, stepdet_thr_neg (bench stepdet, every corner); `make recovery` at the other corners (doc/recovery.md) | stepdet threshold 35.05 to 45.45 mV over the corners; after +-200 nA, OUTP - OUTN within 0.017% whenever VALID is high and VALID back after 9.0 periods (tt and ss_cold, each at 15 and 35 dB); the 6 nA step 1.32% (tt) and 1.60% (ss_cold) with no reset (clean-clone sign-off run at e885dad). `make recovery` (simulated at 6faffac, judged by scripts/recovery.py at c8b0bc8) at ss_hot, ff_hot and ff_cold (doc/recovery.md, 21 runs, all met): OUTP - OUTN within 1.19% after +200 nA at ss_hot, 15 dB (the period that holds the step, which ends before VALID falls) and within 0.02% elsewhere, VALID back after 8.0 to 9.0 periods, the 6 nA step 0.90 to 1.79% (worst ss_hot) with no reset |
 | B2 | VALID wrong with BW high and with REF stopped | rows step_up_filt (BW low), step_down_filt (BW high); rows ref_valid_low, ref_return_out, ref_return_filt (REF stopped low for 200 us at 15 dB, BW high); rows bias_timer, bias_timer_high, valid_delay (bench bias_valid, every corner) | timer 52.27 to 77.31 us, VALID 5.000 periods after the release (bench bias_valid, every corner); OFP - OFN after +200 nA with BW low within 0.34% (tt and ss_cold, 35 dB; 7.9% and 9.2% before the filter cut its input during the sample, doc/failures.md) and 0.10% (15 dB); after -200 nA with BW high within 0.04%; REF stopped: VALID low after 3.18 (tt) and 3.84 (ss_cold) periods, OUTP - OUTN 0.0000% (to the four places printed) and OFP - OFN 0.015% and 0.025% from their readings after it returns (clean-clone sign-off run at e885dad) |
 | B4 | filter input resistors load OUTP/OUTN; integrator input range | row model_agree and model_filt_agree (model bench at tt, its Gilbert bench with the filter's input network, compared with the whole receiver); row gilbert_tail (gilbert_op with the same network); rows ofilt_iir, ofilt_int_pm, ofilt_int_cm_pm (every corner, 3.0 V at the ss corners) | model against the whole receiver 0.282% on OUTP - OUTN and 1.212% on OFP - OFN at tt; filt rows at tt and ss_cold: 0.079% and 0.131% from the line, ripple 0.0001% and 0.0003%, settling 0.045% and 0.031% (clean-clone sign-off run at e885dad) |
+| C1 | crosstalk rows see one phase of the coupling | nothing yet: the second channel (two receivers side by side) is not built, so there are no crosstalk rows; listed in signoff/pending (second_channel) | not run |
 | C2 | missing-REF timer outside its window | rows bias_timer and bias_timer_high (bench bias_valid, every corner, 52 to 78 us) | 52.3 to 77.3 us (as B2) |
-| C4 | VALID rising on an empty integrator when REF returns | rows ref_valid_low, ref_return_out, ref_return_filt (bench steps at 15 dB, BW high) | see B1 and B2 |
+| C3 | VALID falls after a step has already spoilt a reading | nothing yet in the receiver: the output filter still writes each period's value onto the hold at the next rising LO edge, with no commit delay; the rows with the step at mid-period and 5 us before a rising LO edge are not written; listed in signoff/pending (valid_commit_delay). Today's step rows (steps on a rising LO edge) are B1's | not run |
+| C4 | VALID rising on an empty integrator when REF returns | rows ref_valid_low, ref_return_out, ref_return_filt (bench steps at 15 dB: REF stopped low for 200 us with BW high). REF resuming high, and BW low, are not run yet; listed in signoff/pending (ref_return_cases) | see B1 and B2 |
+| C5 | a faster solver can lose the operating point silently | every chain transient deck (lin, tone, release, supply, power, filt, steps, powerup, stress, and the model's whole-receiver tone) includes bench/start.inc after its tran: no figure unless rst is high when SETTLE falls (power-up: when the POR ends) and falls within 1 us after the first rising LO edge after it; tests/test_start.py runs the check on a stand-in deck released on time, a period late, 2 us late, early, before SETTLE, never, and with rst's sign swapped. KLU is not used: the whole sign-off comparison against the default solver is not run; listed in signoff/pending (klu_comparison) | the check found two late starts, both mended (doc/failures.md, start of the chain transients); rst falls 0.6 to 0.92 ns after the edge in cut decks at every corner run |
 | V1 | a step inside a period, or under the threshold | rows step_under_out, step_under_filt; the datasheet's step-recovery section | see B1 and B2 |
 | V2 | the filter in every chain transient: run time and NaN stops | model bench at tt on the whole receiver; tests/test_netlists.py; doc/failures.md | whole receiver and load model agree on OUTP - OUTN within 0.001% (tone deck at tt, scratch); tests pass |
 | B5 | new rows would not fit CI | one chain transient timed with the four blocks drawn; CI's time (README) | lin at 35 dB, ss_cold: 428 s on one thread with the new blocks (README), 447 s in CI; CI 6359 s on a clean clone at e885dad (spec rows 5420 s, planted faults 912 s; each step deck 2328 to 2636 s), against the 30-minute aim: not met |
