@@ -1,6 +1,6 @@
 * the receiver up to OUTP and OUTN (hokpilot_afe) with its photodiode, pins and loads
 * The deck provides node VDDA, node amp (tone in nA peak-to-peak), node sets and .param gain; it may
-* set up to three DC photocurrent steps and a REF stop. It then includes either bench/load.inc, the
+* set up to three DC photocurrent steps and two REF stops. It then includes either bench/load.inc, the
 * output filter's input network alone, or bench/filter.inc, the output filter itself, which makes the
 * whole of hokpilot.
 
@@ -26,9 +26,15 @@ vdc dc 0 pwl(0 0 {dc_t1} 0 {dc_t1 + 1n} {dc_a1} {dc_t2} {dc_a1} {dc_t2 + 1n} {dc
 * PINS
 * Logic levels follow VDDA, as from a controller on the same supply. REF rises at t = 0 and is high
 * while the photocurrent is above its mean. The deck's node sets is SETTLE as a 0 to 1 level.
-* REF is held low from ref_stop to ref_start; both lie on whole periods.
+* REF is stopped from ref_stop to ref_start and from ref_stop2 to ref_start2, held at ref_hold (0 low,
+* 1 high). Each bound lies where REF already has the held level (low: a whole period; high: a quarter
+* period into the high half), so stopping and resuming make no edge of their own.
+.param ref_stop2 = 1
+.param ref_start2 = 1
+.param ref_hold = 0
 vrefu refu 0 pulse(0 1 0 2n 2n {period / 2 - 2n} {period})
-bref refs 0 v = v(VDDA) * v(refu) * (time < ref_stop || time >= ref_start ? 1 : 0)
+bref refs 0 v = v(VDDA) * ((time >= ref_stop && time < ref_start) || (time >= ref_stop2 && time < ref_start2)
++ ? ref_hold : v(refu))
 rref refs REF 1k
 * ngspice 45's pulse source can drop the breakpoint at the end of a rising edge when the period's
 * start rounds to just below a whole period. The solver then steps 5 ns across the 2 ns edge and the

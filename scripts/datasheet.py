@@ -29,7 +29,8 @@ PHOTOCURRENT = 1e-6
 
 # SOURCES BY BENCH
 MODEL_BENCHES = {"model": "model", "model_blocks": "model", "snr": "model from .noise"}
-CHAIN_BENCHES = ("power", "tone", "lin", "band", "chain_noise", "release", "supply", "powerup", "steps", "filt")
+CHAIN_BENCHES = ("power", "tone", "lin", "band", "chain_noise", "release", "supply", "powerup", "steps", "refret",
+                 "filt")
 TIA_BENCHES = ("tia_noise", "tia_loop")
 BLOCK_BENCHES = ("pa_loop", "pa_kick", "coupler", "gilbert_op", "lodrv", "bias_op", "startup", "bias_valid", "stepdet",
                  "ofilt_op", "ofilt_loop")

@@ -1,9 +1,10 @@
 """usage: python3 scripts/recovery.py [--again]
 
-Runs, outside CI, the step-recovery bench (steps) and the output filter's bench (filt) at the
-three sign-off corners that CI leaves out, and the lin and filt benches at 25 dB with a 20 kHz and a
-100 kHz pilot at tt, ss_cold and ss_hot, through signoff sim, and writes doc/recovery.md; exits 1 if any run failed or missed a row. --again takes each run that has a log
-from the last one and simulates only those without.
+Runs, outside CI, the step-recovery bench (steps), REF's return (refret) and the output filter's bench
+(filt) at the three sign-off corners that CI leaves out, and the lin and filt benches at 25 dB with a
+20 kHz and a 100 kHz pilot at tt, ss_cold and ss_hot, through signoff sim, and writes doc/recovery.md;
+exits 1 if any run failed or missed a row. --again takes each run that has a log from the last one and
+simulates only those without.
 """
 import concurrent.futures
 import os
@@ -25,6 +26,12 @@ for corner in ["ss_hot", "ff_hot", "ff_cold"]:
                         (35, ["under_out_err_pct", "under_filt_err_pct", "under_resets"])):
         CASES.append({"bench": "steps", "corner": corner, "at": {"gain": gain},
                       "figures": STEP_FIGURES + extra})
+REF_FIGURES = [f"{bw}_{figure}" for bw in ("bwlow", "bwhigh")
+               for figure in ("low_periods", "out_err_pct", "filt_err_pct")]
+for corner in ["ss_hot", "ff_hot", "ff_cold"]:
+    for hold in (0, 1):
+        CASES.append({"bench": "refret", "corner": corner, "at": {"gain": 15, "hold": hold},
+                      "figures": REF_FIGURES})
 FILTER_FIGURES = ["filt_err_pct", "filt_ripple_pct", "filt_settle_pct"]
 for corner in ["ss_hot", "ff_hot", "ff_cold"]:
     CASES.append({"bench": "filt", "corner": corner, "at": {"gain": 25}, "figures": FILTER_FIGURES})
