@@ -32,7 +32,9 @@ and -40 C; ff 3.6 V 85 C and -40 C) and 10 fixed-seed mismatch samples at tt. Th
 PASS: all 64 rows met at every corner they run at, and the 4 planted faults were caught. signoff prints
 its figures to four places: the row on OUTP - OUTN after REF's return reads 0 there; the same waves
 read again to more places give 0.00002% at tt (0.02 uV on a 102.9 mV reading) and 0.00005% at ss_cold
-(0.05 uV on 112.95 mV).
+(0.05 uV on 112.95 mV). The six rows on REF's return stopped low and high (refret_*) came later; the
+clean-clone CI at 93fcdc6 met them at tt and ss_cold (doc/review.md, C4) and stopped the power-up runs
+on the 1 ms ramp at its time-out (Run times), so this table stays that of e885dad.
 
 The column "simulated" says
 what each figure comes from, as the bench's run folder shows it: the receiver to OUTP and OUTN, or the
@@ -211,20 +213,25 @@ whole receiver (bench/filter.inc). With the filter's input network as load, a to
 81.180 mV on OUTP - OUTN against 81.181 mV with the whole filter in place (scratch runs at tt, 50 nA pp,
 120-160 us), and took 118 s for 200 us against 280 s, on a machine running other simulations.
 
-One lin transient of 39 periods (35 dB, ss_cold, receiver up to OUTP and OUTN) took 428 s on one
-thread with about ten other simulations on the 8 cores (`signoff sim signoff/hokpilot.toml lin --corner
-ss_cold --at gain=35 --samples 0 -j 1`), against 108 s before this release's blocks, and the same deck
-on the whole receiver took 975 s. The plan's budget was 120 s a chain transient: the step detector and
-the bias block's logic take the chain from 190 to 404 transistors, and the filter's update events
-about double the time points of each period. The decks keep ngspice's default solver; KLU, which ran
-an earlier chain about 35% faster, is left for the run-time work of the receiver's assembly, with the
-start check and the whole-run comparison the plan asks for first. The last clean-clone CI (e885dad,
-`.ci/run` with an empty HOME) took 6359 s on the 8 cores, 5420 s of it the chain configuration's spec
-rows and 912 s its planted faults; the README's two commands ran on another fresh clone beside its last
-19 minutes. The aim is 30 minutes (review B5), not met. In that run the step decks took 2328 to 2636 s
-each on one thread (tt and ss_cold, 15 and 35 dB), the filter's deck 1416 s (tt) and 1519 s (ss_cold),
-the power-up deck on the 1 ms ramp 1327 to 1386 s and the lin deck at 35 dB, ss_cold, 447 s (from the
-run folders' file times); the step decks set the spec rows' time.
+One lin transient of 39 periods (35 dB, ss_cold, receiver up to OUTP and OUTN) took 474 s on one
+thread in the last clean-clone CI (run folder's file times), with the other simulations on the 8 cores,
+against 108 s before the step detector, the bias block's logic and the output filter; the same deck on
+the whole receiver took 975 s in a scratch run. The plan's budget was 120 s a chain transient: the
+step detector and the bias block's logic take the chain from 190 to 404 transistors, and the filter's
+update events about double the time points of each period. The decks use ngspice's default solver
+(Sparse 1.3, as each run log says); KLU, which ran an earlier chain about 35% faster, waits for the
+whole-run comparison with it (signoff/pending, klu_comparison).
+
+The last clean-clone CI (93fcdc6, `.ci/run` with an empty HOME) ran for more than 11 700 s on the 8
+cores: its spec rows took about 10 600 s (from the run folders' file times), and its planted faults
+were still running when this was written, so its verdict and its whole time are not recorded here. Its
+chain configuration cannot end SIGNOFF PASS: the three power-up runs on the 1 ms ramp were stopped at
+signoff's default time-out of 30 minutes (doc/failures.md). The bench now has 60
+minutes; run again alone at its three corners with three CI simulations beside it, it took 50.8
+minutes and met its rows. Every other row was met, and the drawn blocks' four configurations ended
+SIGNOFF PASS. In that run each step deck took 4460 to 5038 s on one thread and each REF-return deck
+3814 to 3957 s, against 2328 to 2636 s for the step decks in the CI before (e885dad, 6359 s in all);
+the step and REF-return benches now have 120 minutes. The aim is 30 minutes (review B5), not met.
 
 ## Layout
 
@@ -260,6 +267,18 @@ these pictures from the GDS that `make build` writes.
   twice, on the safe side.
 - The step detector, the output filter and the bias block with its VALID logic are schematics; they are
   to be drawn with the receiver's assembly.
-- The chain's lin deck at ff_cold stops on 'timestep too small' at a falling REF edge in one of ten
-  mismatch samples (`make crossings`, doc/crossings.md). It is a listed miss and not mended
-  (doc/failures.md); CI's mismatch samples run at tt, where all ten complete.
+- The output filter writes each period's value onto the hold at the next rising LO edge. The commit
+  delay of two periods, with a detector trip discarding what is pending, and the step rows with the
+  step at mid-period and 5 us before a rising LO edge are not built (signoff/pending,
+  valid_commit_delay). Until then the firmware applies the rule that the datasheet gives for
+  OUTP/OUTN to OFP/OFN too.
+- REF's return (bench refret) runs at tt and ss_cold only; `make recovery` at the other three corners
+  has not been run with it.
+- The chain decks keep ngspice's default solver: the whole sign-off run with KLU against it, and
+  `make stress` with KLU, are not run.
+- CI takes far longer than its 30-minute aim (Run times).
+- The second channel (two receivers side by side, with crosstalk rows) is not built.
+- lin at 35 dB, ff_cold, mismatch sample 6 stopped on 'timestep too small' at a falling REF edge in
+  an earlier `make crossings` (doc/crossings.md). Its cause was not found. This release's deck runs
+  all ten samples there to the end, but the kit draws mismatch in netlist order, so its sample 6 is
+  another draw (doc/failures.md).

@@ -70,7 +70,10 @@ and the zero-tone reading of the same gain is subtracted from it.
 - **REF missing.** With no rising LO edge for about 64 us at tt (52 to 78 us over the corners, bench
   bias_valid), VALID falls, the couplers are held in reset and the output filter's integrator is held
   dumped. When REF runs again, the couplers are released at its second rising edge and VALID rises 5
-  periods later.
+  periods later. REF may stop at either level and resume with either edge, in either BW mode: after a
+  200 us stop, low or high, the first reading with VALID high is within 0.0001% on OUTP - OUTN and
+  within 0.017% on OFP - OFN (bench refret at 15 dB, tt and ss_cold, receiver with the drawn blocks
+  extracted, clean-clone CI at 93fcdc6).
 - **Reading the output filter.** OFP - OFN is updated in the first microsecond after each rising REF edge
   (the filter's input is cut at the edge while the integrator is sampled, 0.5 us, then the integrator is
   dumped in 0.3 us; bench ofilt_op) and held between updates: an ADC may sample it at any other time.
@@ -277,9 +280,13 @@ threshold at ss_hot, 35 dB.
 What the firmware should know:
 
 - The benches put every step on a rising LO edge. A step inside a period is demodulated as a chopped
-  DC over the rest of that period, so the period holding the step can read wrong before the detector,
-  about a period later, pulls VALID low. Discard the reading of the period in which VALID falls and of
-  the one before it.
+  DC over the rest of that period, so the period holding the step can read wrong before the detector
+  pulls VALID low, up to about a period and a half later at the slow corners. The rule: a period's
+  average of OUTP - OUTN counts once VALID has stayed high for the two periods after it. The output
+  filter does not delay its updates yet (not built: the commit delay of two periods), so the same rule
+  holds for OFP - OFN: a reading counts once VALID has stayed high for two rising LO edges after it.
+  While VALID is low every update overwrites the hold, in both BW modes, so a spoilt update does not
+  stay in the IIR after a trip.
 - A step under the threshold is not flagged. The largest such step at 35 dB (6 nA, rows step_under_*)
   is within the rows' 2%; a step just under the threshold at 15 dB puts the same 40 mV at the Gilbert
   input.

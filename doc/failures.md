@@ -222,6 +222,15 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   so did 24 earlier ones with only the TIA drawn (`python3 scripts/stress.py 8` before the three new
   layout keys); the deck reported to stop at the release edge at
   ff_cold was not recorded with its steps and could not be run again.
+  Traced again on the receiver with the step detector, the VALID logic and the output filter: the
+  deck that stopped, run again as it was recorded, still stops at 470.001 us. The bench on this
+  receiver runs sample 6 to the end (err_pct 0.0836%, -62.90 dBc), and with the start check all ten
+  samples at ff_cold complete (`signoff sim signoff/hokpilot.toml lin --corner ff_cold --at gain=35
+  --samples 10`). The kit draws mismatch in netlist order, so this sample 6 is another draw, and the
+  runs do not show the cause removed. In their accepted steps the Newton iterates of the missing-REF
+  timer's restart path reach 20 to 28 V (once -63 V) about 4.2 us after each rising REF edge, and the
+  LO driver's about 11.9 V at falling edges; that the old stop came from either was not shown. The
+  cause stays unknown and the case stays in signoff/pending (ff_cold_sample6_cause).
 - **No operating point in the coupler bench at ss, -40 C with fast resistors and capacitors** once the
   coupler was drawn (`make crossings`; the same Newton, gmin and source stepping failures as the chain
   at fs -40 C). Fix: `noopiter` in bench/coupler.sp; op-only copies give the same c1_gain and c2_gain to
@@ -452,3 +461,13 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   most 10 ns the slave holds, and rst falls at 100.003 us, 0.8 ns after the LO edge (scratch runs of the
   deck cut to 125 us at tt; 2 ns steps stopped on 'timestep too small' at 0.33 us). Fix: the power-up
   deck takes steps of at most 10 ns on both ramps, as it already did on the 1 ms ramp.
+- **The power-up deck on the 1 ms ramp ran past its time-out in CI.** In the clean-clone CI of the
+  commit that added bench refret, the three power-up runs on the 1 ms ramp (tt, ss_cold, ff_hot) were
+  stopped at signoff's default 30 minutes, with eight other simulations on the 8 cores (they had
+  taken 1327 to 1386 s in the CI before, with fewer long decks beside them). Cause: the deck runs
+  1.3 ms at steps of at most 10 ns, which it needs (above), and the CI now runs four more long decks
+  (bench refret). Whether the deck itself also became slower since the CI before was not separated:
+  run again beside eight CI simulations, each of its runs used about 37 minutes of processor time.
+  Fix: the bench's time-out is 60 minutes. That run (`signoff sim signoff/hokpilot.toml powerup
+  --corner tt,ss_cold,ff_hot --at ramp_us=1000 -j 3`) took 50.8 minutes and met the rows: release
+  160 to 400 us before the check, coupled nodes within 1.194 mV, tone 73.14 to 89.15 mV.

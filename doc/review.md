@@ -22,9 +22,9 @@ signoff/pending.
 | T2 | release edge stopped on 'timestep too small' with a 2% shorter period | `make release-phases` (doc/release_phases.md): SETTLE at 1.1, 1.35, 1.6, 1.9 periods and the short period, tt and ss_cold; rows release_peak and tone | all ten runs complete; 82.243 mV at tt and 90.058 mV at ss_cold at every phase |
 | T3 | post-amp CM path through the ladders unstable alone at 15 and 25 dB | row pa_cm_recover (bench pa_kick: both outputs held at ground or VDDA for 10 us, then let go, each gain, every corner); row pa_cm_pm; tests/test_loop.py | CM back to within 0 mV of its level before at every gain and rail and every corner; CM margin 68.5 deg at 15 dB |
 | U1 | whole chain without an operating point at fs, 3.6 V, -40 C | `make crossings`: tone and lin at 35 dB at every corner of corners/crossings.toml (doc/crossings.md) | all fifteen corners met; lin at fs_cold_3v6 0.1088% from its line, -88.9 dBc; tone 81.9 mV at tt, 72.6 to 91.2 mV over the crossings |
-| U2 | release edge fragile at ff_cold with the sign-off's deck options | `make stress`: 48 chain decks with seeded random release phases, gains and steps (doc/stress.md); lin with ten mismatch samples at ff_cold in `make crossings` | 48 of 48 decks completed; one of ten mismatch samples at ff_cold stops at a falling REF edge (470 us), a listed miss |
+| U2 | release edge fragile at ff_cold with the sign-off's deck options | `make stress`: 48 chain decks with seeded random release phases, gains and steps (doc/stress.md); lin with ten mismatch samples at ff_cold in `make crossings` | 48 of 48 decks completed; one of ten mismatch samples at ff_cold stopped at a falling REF edge (470 us) in the recorded `make crossings`, a listed miss whose cause was not found (signoff/pending, ff_cold_sample6_cause); on this release's receiver all ten complete at ff_cold, 35 dB (`signoff sim` lin with ten samples: 0.0635 to 0.0843% from the line, -62.9 to -61.8 dBc), another mismatch draw |
 | U3 | band's lower edge said to be the operating-point chokes' | band bench: each coupler's corner in place and the edge they make together (`edge_over_couplers`), every corner and gain; row band_low | the chokes never acted (redefined to 1e30 H); edge over the couplers' edge 1.001 at 15 dB, 0.982 at 35 dB (0.971 to 1.002 over every corner and gain) |
-| U4 | README's commands fail on a fresh machine | `make build chain` and `make test` on a fresh clone with an empty HOME | on a fresh clone with an empty HOME and no $PYTHON_EXE: the virtual environment made with the klayout wheel, four GDS drawn, tone 81.906 mV, model against chain 0.2005%, 146 tests passed, 6.0 minutes in all |
+| U4 | README's commands fail on a fresh machine | `make build chain` and `make test` on a fresh clone with an empty HOME | on a fresh clone with an empty HOME and no $PYTHON_EXE: the virtual environment made with the klayout wheel, four GDS drawn, tone 81.906 mV, model against chain 0.2005%, 146 tests passed, 6.0 minutes in all; at 93fcdc6 on a fresh clone with an empty HOME and no $PYTHON_EXE: tone 81.177 mV, model against the whole receiver 0.2821% (OFP - OFN 1.2116%), 208 tests passed, 34.7 minutes beside the end of a CI run |
 | B3 | a step detector would load C2's coupled nodes | row coupler_c2 on the drawn coupler (signoff/accouple.toml and the chain's configuration); the Gilbert cell's LVS with sensep and sensen among its eleven ports (signoff/gilbert.toml) | C2 transfer 0.9654 at tt, 0.9601 worst (ff_cold); LVS match, 12 devices and 11 ports |
 | B1 | detector threshold against the wrong compression | rows step_up_out, step_down_out, step_up_valid, step_down_valid (+-200 nA at 15 and 35 dB under a band-top tone, SETTLE low, bench steps, tt and ss_cold); rows step_under_out, step_under_quiet (6 nA at 35 dB); rows stepdet_thr_pos, stepdet_thr_neg (bench stepdet, every corner); `make recovery` at the other corners (doc/recovery.md) | stepdet threshold 35.05 to 45.45 mV over the corners; after +-200 nA, OUTP - OUTN within 0.017% whenever VALID is high and VALID back after 9.0 periods (tt and ss_cold, each at 15 and 35 dB); the 6 nA step 1.32% (tt) and 1.60% (ss_cold) with no reset (clean-clone sign-off run at e885dad). `make recovery` (simulated at 6faffac, judged by scripts/recovery.py at c8b0bc8) at ss_hot, ff_hot and ff_cold (doc/recovery.md, 21 runs, all met): OUTP - OUTN within 1.19% after +200 nA at ss_hot, 15 dB (the period that holds the step, which ends before VALID falls) and within 0.02% elsewhere, VALID back after 8.0 to 9.0 periods, the 6 nA step 0.90 to 1.79% (worst ss_hot) with no reset |
 | B2 | VALID wrong with BW high and with REF stopped | rows step_up_filt (BW low), step_down_filt (BW high); rows ref_valid_low, ref_return_out, ref_return_filt (REF stopped low for 200 us at 15 dB, BW high); rows bias_timer, bias_timer_high, valid_delay (bench bias_valid, every corner) | timer 52.27 to 77.31 us, VALID 5.000 periods after the release (bench bias_valid, every corner); OFP - OFN after +200 nA with BW low within 0.34% (tt and ss_cold, 35 dB; 7.9% and 9.2% before the filter cut its input during the sample, doc/failures.md) and 0.10% (15 dB); after -200 nA with BW high within 0.04%; REF stopped: VALID low after 3.18 (tt) and 3.84 (ss_cold) periods, OUTP - OUTN 0.0000% (to the four places printed) and OFP - OFN 0.015% and 0.025% from their readings after it returns (clean-clone sign-off run at e885dad) |
@@ -32,11 +32,11 @@ signoff/pending.
 | C1 | crosstalk rows see one phase of the coupling | nothing yet: the second channel (two receivers side by side) is not built, so there are no crosstalk rows; listed in signoff/pending (second_channel) | not run |
 | C2 | missing-REF timer outside its window | rows bias_timer and bias_timer_high (bench bias_valid, every corner, 52 to 78 us) | 52.3 to 77.3 us (as B2) |
 | C3 | VALID falls after a step has already spoilt a reading | nothing yet in the receiver: the output filter still writes each period's value onto the hold at the next rising LO edge, with no commit delay; the rows with the step at mid-period and 5 us before a rising LO edge are not written; listed in signoff/pending (valid_commit_delay). Today's step rows (steps on a rising LO edge) are B1's | not run |
-| C4 | VALID rising on an empty integrator when REF returns | rows ref_valid_low, ref_return_out, ref_return_filt (bench steps at 15 dB: REF stopped low for 200 us with BW high). REF resuming high, and BW low, are not run yet; listed in signoff/pending (ref_return_cases) | see B1 and B2 |
+| C4 | VALID rising on an empty integrator when REF returns | rows refret_valid_low_*, refret_out_*, refret_filt_* (bench refret at 15 dB: REF stopped low, so it resumes high, and stopped high, so it resumes low, for 200 us, first with BW low and then with BW high; tt and ss_cold); rows ref_valid_low, ref_return_out, ref_return_filt (bench steps, REF stopped low, BW high). The other three corners (`make recovery`) are not run with bench refret; listed in signoff/pending (refret_other_corners) | bench refret in the clean-clone CI at 93fcdc6, both held levels: VALID low 3.18 (tt) and 3.84 (ss_cold) periods after the last rising REF edge; after REF returns, VALID back 6.0 periods after the rising edge that ends a low stop and 6.75 periods after the end of a high stop (a quarter period before its falling edge); OUTP - OUTN within 0.0001% and OFP - OFN within 0.0001% with BW low and 0.010% (tt) and 0.017% (ss_cold) with BW high, no reset |
 | C5 | a faster solver can lose the operating point silently | every chain transient deck (lin, tone, release, supply, power, filt, steps, powerup, stress, and the model's whole-receiver tone) includes bench/start.inc after its tran: no figure unless rst is high when SETTLE falls (power-up: when the POR ends) and falls within 1 us after the first rising LO edge after it; tests/test_start.py runs the check on a stand-in deck released on time, a period late, 2 us late, early, before SETTLE, never, and with rst's sign swapped. KLU is not used: the whole sign-off comparison against the default solver is not run; listed in signoff/pending (klu_comparison) | the check found two late starts, both mended (doc/failures.md, start of the chain transients); rst falls 0.6 to 1.23 ns after the edge in cut decks at every corner run |
 | V1 | a step inside a period, or under the threshold | rows step_under_out, step_under_filt; the datasheet's step-recovery section | see B1 and B2 |
 | V2 | the filter in every chain transient: run time and NaN stops | model bench at tt on the whole receiver; tests/test_netlists.py; doc/failures.md | whole receiver and load model agree on OUTP - OUTN within 0.001% (tone deck at tt, scratch); tests pass |
-| B5 | new rows would not fit CI | one chain transient timed with the four blocks drawn; CI's time (README) | lin at 35 dB, ss_cold: 428 s on one thread with the new blocks (README), 447 s in CI; CI 6359 s on a clean clone at e885dad (spec rows 5420 s, planted faults 912 s; each step deck 2328 to 2636 s), against the 30-minute aim: not met |
+| B5 | new rows would not fit CI | one chain transient timed with the four blocks drawn; CI's time (README) | lin at 35 dB, ss_cold: 428 s on one thread with the new blocks (README), 447 s in CI; CI 6359 s on a clean clone at e885dad (spec rows 5420 s, planted faults 912 s; each step deck 2328 to 2636 s), against the 30-minute aim: not met; the CI at 93fcdc6 (with bench refret) ran over 11 700 s, each step deck 4460 to 5038 s, each REF-return deck 3814 to 3957 s |
 
 The review's hand checks (TIA loop, TIA noise at ff_hot, resistor flicker, post-amp bandwidth at 35 dB and
 loop at 15 dB, chain upper edge at ss_hot, THD at 39 mV) are covered by the locked rows tia_pm, noise,
