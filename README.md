@@ -222,11 +222,11 @@ update events about double the time points of each period. The decks use ngspice
 (Sparse 1.3, as each run log says); KLU, which ran an earlier chain about 35% faster, waits for the
 whole-run comparison with it (signoff/pending, klu_comparison).
 
-The last clean-clone CI (93fcdc6, `.ci/run` with an empty HOME) ran for more than 11 700 s on the 8
-cores: its spec rows took about 10 600 s (from the run folders' file times), and its planted faults
-were still running when this was written, so its verdict and its whole time are not recorded here. Its
-chain configuration cannot end SIGNOFF PASS: the three power-up runs on the 1 ms ramp were stopped at
-signoff's default time-out of 30 minutes (doc/failures.md). The bench now has 60
+The last clean-clone CI (93fcdc6, `.ci/run` with an empty HOME) took 11 853 s on the 8 cores, 10 830 s
+of it the chain configuration's spec rows and 989 s its planted faults (4 of 4 caught); 208 tests
+passed. It ended SIGNOFF FAIL for the chain's configuration, 67 of 70 spec items passed: the three
+power-up runs on the 1 ms ramp were stopped at signoff's default time-out of 30 minutes
+(doc/failures.md). The bench now has 60
 minutes; run again alone at its three corners with three CI simulations beside it, it took 50.8
 minutes and met its rows. Every other row was met, and the drawn blocks' four configurations ended
 SIGNOFF PASS. In that run each step deck took 4460 to 5038 s on one thread and each REF-return deck
