@@ -198,9 +198,11 @@ test or run named keeps it covered. Results of those runs are in the project not
      - medium
      - REF's absence raises the couplers' reset request, so its return is a release: the couplers are
        released at a rising LO edge, VALID stays low 5 periods, and dumps go straight onto the hold.
-     - Rows ref_valid_low, ref_return_out and ref_return_filt (bench steps at 15 dB, REF stopped low
-       for 200 us, BW high, tt and ss_cold); row valid_delay (bench bias_valid). REF stopped while high
-       runs in bench bias_valid only (row bias_timer_high), not through the receiver.
+     - Rows refret_valid_low_*, refret_out_* and refret_filt_* (bench refret at 15 dB: REF stopped low,
+       so it resumes high, and stopped high, so it resumes low, for 200 us, BW low and then high, tt and
+       ss_cold); rows ref_valid_low, ref_return_out and ref_return_filt (bench steps, REF stopped low, BW
+       high); row valid_delay (bench bias_valid). bench refret at the other three corners is not run
+       (signoff/pending, refret_other_corners).
    * - V1
      - A DC step that lands inside a period is demodulated as chopped DC over the rest of that period,
        so the period it lands in reads wrong before the detector (about one period of latency) can
@@ -221,3 +223,22 @@ test or run named keeps it covered. Results of those runs are in the project not
        inverters have 0.45 um gates.
      - Model bench at tt (model_agree and model_filt_agree on the whole receiver);
        tests/test_netlists.py (the filter's bench include wires ofilt as the top does); doc/failures.md.
+   * - C1
+     - Crosstalk rows of one receiver see one phase of the coupling between two channels.
+     - medium
+     - Not built: the second channel is not in this release.
+     - None yet (signoff/pending, second_channel).
+   * - C3
+     - VALID falls after a step has already spoilt a period's value, which the hold has taken with VALID
+       high.
+     - medium
+     - Not built: the two-period commit delay. The datasheet gives the firmware the rule that a reading
+       counts once VALID has stayed high for the two periods after it, for both outputs.
+     - None yet (signoff/pending, valid_commit_delay).
+   * - C5
+     - A faster solver can lose the operating point without a word.
+     - medium
+     - Every chain transient deck checks its own start (bench/start.inc): no figure unless rst falls at
+       the first rising LO edge after SETTLE falls or the POR ends. KLU is not used.
+     - tests/test_start.py (a stand-in deck released on time, late, early and never); every chain
+       transient of the sign-off run; the KLU comparison is not run (signoff/pending, klu_comparison).
