@@ -60,10 +60,13 @@ STRESS_COUNT ?= 16
 stress: build
 	$(PYTHON) scripts/stress.py $(STRESS_COUNT)
 
-# the step-recovery bench at ss_hot, ff_hot and ff_cold, and lin at 25 dB with a 20 and a 100 kHz
-# pilot at tt, ss_cold and ss_hot, outside CI; writes doc/recovery.md
+# the whole receiver's step-recovery, REF-return and filter benches at the five corners, the power-up
+# bench on the 1 ms ramp, and lin and filt at 25 dB with a 20 and a 100 kHz pilot at tt, ss_cold and
+# ss_hot (corners/recovery.toml), outside CI; writes doc/recovery.md. Some of it:
+# make recovery RECOVERY_ARGS="--bench steps,refret --corner tt,ss_cold"
+RECOVERY_ARGS ?=
 recovery: build
-	$(PYTHON) scripts/recovery.py
+	$(PYTHON) scripts/recovery.py $(RECOVERY_ARGS)
 
 # tone bench with SETTLE at other phases and a 2% short pilot period, tt and ss_cold,
 # outside CI; writes doc/release_phases.md

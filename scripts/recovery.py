@@ -1,10 +1,12 @@
-"""usage: python3 scripts/recovery.py [--again]
+"""usage: python3 scripts/recovery.py [--again] [--bench NAME,...] [--corner NAME,...]
 
-Runs, outside CI, the step-recovery bench (steps), REF's return (refret) and the output filter's bench
-(filt) at the three sign-off corners that CI leaves out, and the lin and filt benches at 25 dB with a
-20 kHz and a 100 kHz pilot at tt, ss_cold and ss_hot, through signoff sim, and writes doc/recovery.md;
-exits 1 if any run failed or missed a row. --again takes each run that has a log from the last one and
-simulates only those without.
+Runs, outside CI, the whole receiver's step-recovery bench (steps), REF's return (refret) and the output
+filter's bench (filt) at the five sign-off corners, the power-up bench on the 1 ms ramp at tt, ss_cold and
+ff_hot, and the lin and filt benches at 25 dB with a 20 kHz and a 100 kHz pilot at tt, ss_cold and ss_hot,
+through signoff sim on corners/recovery.toml, and writes doc/recovery.md; exits 1 if any run failed,
+missed a row or was not run. --again takes each run that has a log from the last one and simulates only
+those without. --bench and --corner run only those cases; the others keep their last log where there is
+one and are listed as not run where there is none.
 """
 import concurrent.futures
 import os
@@ -14,27 +16,31 @@ import sys
 from crossings import ROOT, judge, simulate
 from datasheet import configuration
 
-CONFIG = "signoff/hokpilot.toml"
+CONFIG = "corners/recovery.toml"
 DOCUMENT = "doc/recovery.md"
 PARALLEL = int(os.environ.get("RECOVERY_JOBS", "4"))
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 
 STEP_FIGURES = ["up_out_err_pct", "up_filt_err_pct", "up_valid_periods", "down_out_err_pct",
                 "down_filt_err_pct", "down_valid_periods"]
 CASES = []
-for corner in ["ss_hot", "ff_hot", "ff_cold"]:
+for corner in CORNERS:
     for gain, extra in ((15, ["ref_low_periods", "ref_out_err_pct", "ref_filt_err_pct"]),
                         (35, ["under_out_err_pct", "under_filt_err_pct", "under_resets"])):
         CASES.append({"bench": "steps", "corner": corner, "at": {"gain": gain},
                       "figures": STEP_FIGURES + extra})
 REF_FIGURES = [f"{bw}_{figure}" for bw in ("bwlow", "bwhigh")
                for figure in ("low_periods", "out_err_pct", "filt_err_pct")]
-for corner in ["ss_hot", "ff_hot", "ff_cold"]:
+for corner in CORNERS:
     for hold in (0, 1):
         CASES.append({"bench": "refret", "corner": corner, "at": {"gain": 15, "hold": hold},
                       "figures": REF_FIGURES})
 FILTER_FIGURES = ["filt_err_pct", "filt_ripple_pct", "filt_settle_pct"]
-for corner in ["ss_hot", "ff_hot", "ff_cold"]:
+for corner in CORNERS:
     CASES.append({"bench": "filt", "corner": corner, "at": {"gain": 25}, "figures": FILTER_FIGURES})
+for corner in ["tt", "ss_cold", "ff_hot"]:
+    CASES.append({"bench": "powerup", "corner": corner, "at": {"ramp_us": 1000},
+                  "figures": ["release_lead_us", "couple_err_mv", "vout_mv"]})
 for pilot in (20, 100):
     for corner in ["tt", "ss_cold", "ss_hot"]:
         CASES.append({"bench": "lin", "corner": corner, "at": {"gain": 25, "pilot_khz": pilot},
@@ -43,13 +49,23 @@ for pilot in (20, 100):
                       "figures": FILTER_FIGURES})
 
 
+def at_point(row, case):
+    """False where the row's own at lists one of the case's parameters without the case's value."""
+    for key, value in case["at"].items():
+        values = row.get("at", {}).get(key)
+        if values is not None and value not in (values if isinstance(values, list) else [values]):
+            return False
+    return True
+
+
 def rows_for(config, case):
     """Names of the configuration's rows that judge one of the figures the case is run for."""
     # the locked rows come in through the configuration's include
     spec = configuration(config).get("spec", [])
     wanted = {f"{case['bench']}.{figure}" for figure in case["figures"]}
     # the runs take no mismatch samples (--samples 0), so the sample rows are not theirs
-    names = [row["name"] for row in spec if row.get("figure") in wanted and not row.get("samples")]
+    names = [row["name"] for row in spec
+             if row.get("figure") in wanted and not row.get("samples") and at_point(row, case)]
     if not names:
         raise SystemExit(f"recovery: no row of {config} judges a figure of {case['bench']} {case['at']}")
     return names
@@ -117,20 +133,24 @@ def earlier(case):
 
 def document(table):
     lines = [
-        "# Step recovery and pilot range",
+        "# Step recovery, REF's return, the output filter and the slow power-up",
         "",
-        "CI runs the step-recovery bench (bench/steps.sp) and the output filter's bench (bench/filt.sp) at tt",
-        "and ss_cold only. Here they run at the other three sign-off corners (steps at 15 and 35 dB, filt at",
-        "25 dB),",
-        "and the lin and filt benches run at 25 dB with the pilot at 20 kHz and at 100 kHz at tt, ss_cold and",
-        "ss_hot.",
+        "CI runs none of these: each run of the whole receiver's step-recovery bench (bench/steps.sp),",
+        "REF-return bench (bench/refret.sp) and output-filter bench (bench/filt.sp) took 29 to 84 minutes",
+        "in the last CI that held them, and the power-up bench on the 1 ms ramp (bench/powerup.sp) 50",
+        "minutes. Here steps (15 and 35 dB),",
+        "refret (15 dB, REF resuming high and low) and filt (25 dB) run at the five sign-off corners, powerup",
+        "on the 1 ms ramp at tt, ss_cold and ff_hot, and the lin and filt benches at 25 dB with the pilot at",
+        "20 kHz and at 100 kHz at tt, ss_cold and ss_hot.",
         "Every figure comes from `signoff sim`",
-        "on the sign-off configuration, with the drawn blocks as their extracted layouts; the verdict quotes",
-        "its rows, whose limits are the configuration's. A run is judged on the rows of the figures it is",
+        "on corners/recovery.toml (the sign-off configuration with these benches and their rows), with the",
+        "drawn blocks as their extracted layouts; the verdict quotes its rows, whose limits are the",
+        "configuration's. A run is judged on the rows of the figures it is",
         "run for (the step deck stops REF at 15 dB and steps just under the threshold at 35 dB; lin at 25 dB",
         "is judged on the lin and thd rows, which CI runs at 35 dB); signoff sim also judges the bench's",
         "other rows, finds them not measured and exits 1, and the verdict names them.",
-        "A run that failed, printed no figure or missed a row is marked FAILED. Each run's deck and log are",
+        "A run that failed, printed no figure or missed a row is marked FAILED; one left out of the run that",
+        "wrote this record, with no log of an earlier one, is marked NOT RUN. Each run's deck and log are",
         "under build/signoff/recovery/.",
         "",
         "The table was made by",
@@ -144,19 +164,52 @@ def document(table):
         at = " ".join(f"{key}={value}" for key, value in case["at"].items())
         lines.append(f"| {case['bench']} | {case['corner']} | {at} | {shown} | {verdict} |")
     failed = sum(1 for *_, verdict in table if verdict.startswith("FAILED"))
-    lines += ["", f"{len(table)} runs, {failed} failed.", ""]
+    missing = sum(1 for *_, verdict in table if verdict.startswith("NOT RUN"))
+    lines += ["", f"{len(table)} runs, {failed} failed, {missing} not run.", ""]
     return "\n".join(lines)
 
 
+def chosen(argv):
+    """(again, case filter) from the command line; None where it is not understood."""
+    again = False
+    only = {"bench": None, "corner": None}
+    words = list(argv[1:])
+    while words:
+        word = words.pop(0)
+        if word == "--again":
+            again = True
+        elif word in ("--bench", "--corner") and words:
+            names = [name for name in words.pop(0).split(",") if name]
+            if not names:
+                return None
+            only[word[2:]] = set(names)
+        else:
+            return None
+    for key, names in only.items():
+        known = {case[key] for case in CASES}
+        if names is not None and not names <= known:
+            print(f"recovery: no case has {key} {', '.join(sorted(names - known))}", file=sys.stderr)
+            return None
+    return again, lambda case: all(names is None or case[key] in names for key, names in only.items())
+
+
+NOT_RUN = ("-", "NOT RUN: left out of this run of the record, and no log of an earlier one")
+
+
 def main(argv):
-    again = "--again" in argv
-    if len([word for word in argv[1:] if word != "--again"]):
+    parsed = chosen(argv)
+    if parsed is None:
         print(__doc__, file=sys.stderr)
         return 2
+    again, wanted = parsed
     with concurrent.futures.ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        kept = [earlier(case) if again else None for case in CASES]
-        futures = [pool.submit(lambda result: result, result) if result else pool.submit(execute, case)
-                   for case, result in zip(CASES, kept)]
+        # a case left out keeps its last log; one asked for is simulated unless --again finds its log
+        kept = [earlier(case) if again or not wanted(case) else None for case in CASES]
+        futures = []
+        for case, result in zip(CASES, kept):
+            if result is None and not wanted(case):
+                result = NOT_RUN + (False,)
+            futures.append(pool.submit(lambda result: result, result) if result else pool.submit(execute, case))
         table = []
         for case, future in zip(CASES, futures):
             shown, verdict, _ = future.result()
@@ -164,9 +217,9 @@ def main(argv):
             print(f"{case['bench']} {name(case)}: {verdict}", flush=True)
     with open(os.path.join(ROOT, DOCUMENT), "w") as handle:
         handle.write(document(table))
-    failed = [row for row in table if row[2].startswith("FAILED")]
+    failed = [row for row in table if row[2].startswith(("FAILED", "NOT RUN"))]
     if failed:
-        print(f"recovery: {len(failed)} of {len(table)} runs failed, see {DOCUMENT}", file=sys.stderr)
+        print(f"recovery: {len(failed)} of {len(table)} runs failed or were not run, see {DOCUMENT}", file=sys.stderr)
         return 1
     return 0
 
