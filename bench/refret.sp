@@ -8,9 +8,10 @@ vdda VDDA 0 {vdd}
 .param top = {gain > 30 ? 20 : (gain > 20 ? 60 : 200)}
 
 * SEQUENCE
-* In periods, as bench steps up to its settled reading: SETTLE until 1.75, no tone until 10, the tone
-* from 10 with SETTLE again until 11.75 (release at 12); zero-tone reading 8-10 and settled reading
-* 17-20 (VALID high from 7 and 17; bench/start.inc checks the first release, at 2).
+* In periods, as bench steps up to its settled reading (bench/steps_run.inc): SETTLE until 1.75, no
+* tone until 10, the tone from 10 with SETTLE again until 11.75 (release at 12); zero-tone reading
+* 8-10 and settled reading 17-20 (VALID high from 7 and 17; bench/start.inc checks the first release,
+* at 2).
 * Then two REF stops, each from the rising edge at S to the rising edge at S + 11, 200 us and more
 * without an edge: BW low for the first (S = 20, read to 40) and high from 40 for the second (S = 41,
 * read to the end at 61). hold = 0 stops REF low after its fall at S + 0.5, so it resumes high, with
@@ -37,34 +38,8 @@ vamp amp 0 pwl(0 0 {10 * period} 0 {10 * period + 1n} {top})
 .csparam ref_start2 = {ref_start2}
 
 .control
-* only what is read
-save v(OUTP) v(OUTN) v(OFP) v(OFN) v(lop) v(VALID) v(VDDA) v(xchip.rst) v(SETTLE)
-tran 20n $&t_end 0 50n
-* the start (bench/start.inc): rst must fall at the first rising LO edge after SETTLE's first fall
-let start_pin = v(SETTLE) - 0.5 * v(VDDA)
-let start_at = -1
-meas tran start_at when start_pin=0 fall=1
-.include bench/start.inc
-let tend = time[length(time) - 1]
-if tend < t_end - 1n
-  echo "refret: the run stopped at $&tend s"
-else
-  let vout = v(OUTP) - v(OUTN)
-  let vfilt = v(OFP) - v(OFN)
-  let lo = v(lop) / v(VDDA)
-  let rst = v(xchip.rst) / v(VDDA)
-  let valid = v(VALID) / v(VDDA)
-  linearize vout vfilt lo rst valid
-  * measure/steps.py reads the two files under these names
-  wrdata steps_wave.txt vout vfilt lo rst valid
-  let p = period
-  echo "period $&p" > steps_plan.txt
-  let a = 8 * p
-  let b = 10 * p
-  echo "zero $&a $&b" >> steps_plan.txt
-  let a = 17 * p
-  let b = 20 * p
-  echo "settled $&a $&b" >> steps_plan.txt
+.include bench/steps_run.inc
+if ran
   let b = 40 * p
   echo "refstop bwlow $&ref_first $&ref_start $&b" >> steps_plan.txt
   echo "refstop bwhigh $&ref_second $&ref_start2 $&t_end" >> steps_plan.txt

@@ -145,9 +145,10 @@ test or run named keeps it covered. Results of those runs are in the project not
        and MIM low-pass) into a continuous window comparator, threshold about 40 mV referred to the
        Gilbert input; its trip joins the couplers' reset request.
      - Rows step_up_out, step_down_out, step_up_valid, step_down_valid (+-200 nA at 15 and 35 dB, BW
-       low and high, tt and ss_cold; bench steps); rows step_under_out and step_under_quiet (6 nA at
-       35 dB under a band-top tone); rows stepdet_thr_pos and stepdet_thr_neg (bench stepdet, every
-       corner); other corners in ``make recovery`` (doc/recovery.md).
+       low and high; bench steps); rows step_under_out and step_under_quiet (6 nA at 35 dB under a
+       band-top tone): rows of corners/recovery.toml, run at every corner by ``make recovery``
+       (doc/recovery.md), not by CI; rows stepdet_thr_pos and stepdet_thr_neg (bench stepdet, every
+       corner, in CI).
    * - B2
      - With BW high the hold is an IIR of 64 periods, so after a reset it would hold a third of the new
        value when VALID rises; with REF stopped nothing dumps the integrator, which ramps on the
@@ -156,9 +157,9 @@ test or run named keeps it covered. Results of those runs are in the project not
      - While VALID is low every dump goes straight onto the hold; a ratiometric missing-REF timer (about
        65 us) pulls VALID low, resets the couplers and holds the integrator dumped, and REF's return is
        a release like any other.
-     - Rows step_up_filt, step_down_filt (both BW modes); rows ref_valid_low, ref_return_out,
-       ref_return_filt (REF stopped for 200 us at 15 dB, both BW modes, bench steps); rows bias_timer,
-       bias_timer_high, valid_delay (bench bias_valid, every corner).
+     - Rows step_up_filt, step_down_filt (both BW modes) and the REF-return rows of C4, in
+       ``make recovery``, not CI; rows bias_timer, bias_timer_high, valid_delay (bench bias_valid,
+       every corner, in CI).
    * - B4
      - Input resistors of 0.5 to 1 MOhm would lower OUTP - OUTN by 2.7 to 5.2%, unseen by the model's
        Gilbert bench, and the integrator's inputs swing between vcmp and VDDA - 0.7 V, beyond a PMOS
@@ -169,7 +170,8 @@ test or run named keeps it covered. Results of those runs are in the project not
      - Row model_agree (model bench, whose Gilbert bench carries the filter's input network) and
        model_filt_agree; row gilbert_tail (bench gilbert_op with the same network); the filter's rows
        ofilt_iir, ofilt_int_pm, ofilt_int_cm_pm (bench ofilt_op and ofilt_loop at every corner, inputs at
-       the Gilbert output CM and at 3.0 V).
+       the Gilbert output CM and at 3.0 V); rows filt_lin, filt_ripple, filt_settle (bench filt,
+       ``make recovery``, not CI).
    * - B3
      - A step detector on C2's coupled nodes would load them: coupler_c2 at 0.963 falls to 0.944 with
        two comparator gates and a 50 fF branch, and the coupler was to be drawn before the detector.
@@ -199,10 +201,10 @@ test or run named keeps it covered. Results of those runs are in the project not
      - REF's absence raises the couplers' reset request, so its return is a release: the couplers are
        released at a rising LO edge, VALID stays low 5 periods, and dumps go straight onto the hold.
      - Rows refret_valid_low_*, refret_out_* and refret_filt_* (bench refret at 15 dB: REF stopped low,
-       so it resumes high, and stopped high, so it resumes low, for 200 us, BW low and then high, tt and
-       ss_cold); rows ref_valid_low, ref_return_out and ref_return_filt (bench steps, REF stopped low, BW
-       high); row valid_delay (bench bias_valid). bench refret at the other three corners is not run
-       (signoff/pending, refret_other_corners).
+       so it resumes high, and stopped high, so it resumes low, for 200 us, BW low and then high), rows
+       of corners/recovery.toml, run by ``make recovery`` at every corner, not by CI; row valid_delay
+       (bench bias_valid, in CI). Bench refret at ss_hot, ff_hot and ff_cold has not run
+       (signoff/pending, recovery_outside_ci).
    * - V1
      - A DC step that lands inside a period is demodulated as chopped DC over the rest of that period,
        so the period it lands in reads wrong before the detector (about one period of latency) can

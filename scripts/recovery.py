@@ -25,8 +25,7 @@ STEP_FIGURES = ["up_out_err_pct", "up_filt_err_pct", "up_valid_periods", "down_o
                 "down_filt_err_pct", "down_valid_periods"]
 CASES = []
 for corner in CORNERS:
-    for gain, extra in ((15, ["ref_low_periods", "ref_out_err_pct", "ref_filt_err_pct"]),
-                        (35, ["under_out_err_pct", "under_filt_err_pct", "under_resets"])):
+    for gain, extra in ((15, []), (35, ["under_out_err_pct", "under_filt_err_pct", "under_resets"])):
         CASES.append({"bench": "steps", "corner": corner, "at": {"gain": gain},
                       "figures": STEP_FIGURES + extra})
 REF_FIGURES = [f"{bw}_{figure}" for bw in ("bwlow", "bwhigh")
@@ -146,7 +145,7 @@ def document(table):
         "on corners/recovery.toml (the sign-off configuration with these benches and their rows), with the",
         "drawn blocks as their extracted layouts; the verdict quotes its rows, whose limits are the",
         "configuration's. A run is judged on the rows of the figures it is",
-        "run for (the step deck stops REF at 15 dB and steps just under the threshold at 35 dB; lin at 25 dB",
+        "run for (the step deck steps just under the threshold at 35 dB only; lin at 25 dB",
         "is judged on the lin and thd rows, which CI runs at 35 dB); signoff sim also judges the bench's",
         "other rows, finds them not measured and exits 1, and the verdict names them.",
         "A run that failed, printed no figure or missed a row is marked FAILED; one left out of the run that",

@@ -7,11 +7,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import recovery
 
-CASE = {"bench": "steps", "corner": "ff_hot", "at": {"gain": 15}, "figures": ["up_out_err_pct", "ref_low_periods"]}
-ROWS = ["step_up_out", "ref_valid_low"]
-FIGURES = "steps ff_hot gain=15.0: up_out_err_pct=0.0105, ref_low_periods=2.593\n"
+CASE = {"bench": "steps", "corner": "ff_hot", "at": {"gain": 15}, "figures": ["up_out_err_pct", "up_valid_periods"]}
+ROWS = ["step_up_out", "step_up_valid"]
+FIGURES = "steps ff_hot gain=15.0: up_out_err_pct=0.0105, up_valid_periods=9.001\n"
 UP_MET = "row step_up_out, met on the schematic: 0.0105 % (at most 2) at ff_hot gain=15.0\n"
-REF_MET = "row ref_valid_low, met on the schematic: 2.593 periods (at most 4) at ff_hot gain=15.0\n"
+REF_MET = "row step_up_valid, met on the schematic: 9.001 periods (at most 12) at ff_hot gain=15.0\n"
 UNDER_NOT = ("row step_under_out, not measured: 1 of 1 runs gave no value: at ff_hot gain=15.0, "
              "no line 'under_out_err_pct = number' was printed\n")
 
@@ -20,10 +20,13 @@ CONFIG = "corners/recovery.toml"
 
 
 def test_rows_follow_the_figures():
-    at_15 = recovery.rows_for(CONFIG, dict(CASE, figures=["up_out_err_pct", "ref_low_periods"]))
+    at_15 = recovery.rows_for(CONFIG, dict(CASE, figures=["up_out_err_pct", "up_valid_periods"]))
     at_35 = recovery.rows_for(CONFIG, dict(CASE, at={"gain": 35}, figures=["up_out_err_pct", "under_out_err_pct"]))
-    assert sorted(at_15) == ["ref_valid_low", "step_up_out"]
+    assert sorted(at_15) == ["step_up_out", "step_up_valid"]
     assert sorted(at_35) == ["step_under_out", "step_up_out"]
+    refret = {"bench": "refret", "corner": "tt", "at": {"gain": 15, "hold": 1},
+              "figures": ["bwhigh_low_periods", "bwhigh_filt_err_pct"]}
+    assert sorted(recovery.rows_for(CONFIG, refret)) == ["refret_filt_bwhigh", "refret_valid_low_bwhigh"]
 
 
 def test_a_row_whose_at_leaves_out_the_point_is_not_the_cases():
@@ -75,14 +78,14 @@ def test_no_row_for_the_figures_fails():
 def test_a_row_outside_the_point_is_set_aside_and_named():
     shown, word, passed = recovery.judge_at(CASE, 1, FIGURES + UP_MET + UNDER_NOT + REF_MET, ROWS)
     assert passed
-    assert word.startswith("met on the schematic (step_up_out, ref_valid_low)")
+    assert word.startswith("met on the schematic (step_up_out, step_up_valid)")
     assert "step_under_out" in word
 
 
 def test_a_row_at_the_point_not_measured_fails():
-    text = FIGURES + UP_MET + UNDER_NOT + REF_MET.replace("met on the schematic: 2.593 periods", "not measured: none")
+    text = FIGURES + UP_MET + UNDER_NOT + REF_MET.replace("met on the schematic: 9.001 periods", "not measured: none")
     shown, word, passed = recovery.judge_at(CASE, 1, text, ROWS)
-    assert not passed and word.startswith("FAILED") and "ref_valid_low not measured" in word
+    assert not passed and word.startswith("FAILED") and "step_up_valid not measured" in word
 
 
 def test_exit_1_with_nothing_outside_unmet_fails():

@@ -121,8 +121,12 @@ devices, 8 ports, 71.6 fF, C2 transfer 0.9601 worst at ff_cold), `signoff/gilber
 11 ports, 209.9 fF, tail margin 259.5 mV worst at ss_hot, its crossed-LO layout fault caught) and
 `signoff/lodrv.toml` (28 devices, 5 ports, 30.6 fF, LO crossing 0.72 ns worst at ff_cold). doc/design.md holds the chain's levels,
 bands, error budget and the model; doc/sweeps.md, doc/dynamic_range.md, doc/crossings.md, doc/stress.md,
-doc/release_phases.md and doc/recovery.md hold the runs outside CI. In the last `make recovery`
-(simulated at 6faffac) all 21 runs met their rows: the step and filter benches at ss_hot, ff_hot and
+doc/release_phases.md and doc/recovery.md hold the runs outside CI. The whole receiver's step-recovery,
+REF-return and filter transients (rows step_*, refret_*, filt_*) and the power-up on the 1 ms ramp
+(rows powerup_*_slow) take 29 to 84 minutes a run, so they are rows of corners/recovery.toml, which
+`make recovery` runs at every corner and CI does not (signoff/pending, recovery_outside_ci). In the
+last `make recovery` (simulated at 6faffac, before the REF-return bench existed) all 21 runs met their
+rows: the step and filter benches at ss_hot, ff_hot and
 ff_cold (worst: OUTP - OUTN 1.19% high in the period holding a +200 nA step at ss_hot, 15 dB, before
 VALID falls; 1.79% for the step just under the threshold at ss_hot, 35 dB), and lin and filt at 25 dB
 with a 20 and a 100 kHz pilot at tt, ss_cold and ss_hot (lin within 0.121%, OFP - OFN within 0.189%).
@@ -152,7 +156,7 @@ Outside CI, each writing its record in doc/:
 | `make dynamic-range` | the model's smallest and largest tone at each gain and corner | doc/dynamic_range.md |
 | `make crossings` | each block's shortest benches at the corner crossings, the LO driver at every skewed MOS corner, the chain (tone, lin at 35 dB) at every corner | doc/crossings.md |
 | `make stress` | 48 chain decks with seeded random SETTLE release phases, gains and tone steps at ff_cold, ss_cold and fs_cold_3v6 | doc/stress.md |
-| `make recovery` | the step-recovery bench (15 and 35 dB) and the filter's bench at ss_hot, ff_hot and ff_cold; lin and filt at 25 dB with a 20 and a 100 kHz pilot at tt, ss_cold and ss_hot | doc/recovery.md |
+| `make recovery` | the rows of corners/recovery.toml: the step-recovery bench (15 and 35 dB), REF's return (15 dB, REF resuming high and low) and the filter's bench at every corner, the power-up on the 1 ms ramp at tt, ss_cold and ff_hot; lin and filt at 25 dB with a 20 and a 100 kHz pilot at tt, ss_cold and ss_hot. `RECOVERY_ARGS="--bench steps --corner tt"` runs some of it | doc/recovery.md |
 | `make release-phases` | the tone bench with SETTLE falling at other phases | doc/release_phases.md |
 | `make datasheet` | the datasheet's tables and curves from the last `make signoff` and `make sweeps` | doc/datasheet.md, doc/*.png |
 | `make layout-png` | a picture of each drawn block | doc/*_layout.png |
@@ -170,7 +174,9 @@ Outside CI, each writing its record in doc/:
   environment. signoff runs KLayout's DRC deck of the kit and Magic with netgen for LVS and extraction.
 
 `.ci/run` is the CI: it installs what it uses, runs `make build`, then `signoff run` on each configuration
-in signoff/ (the chain, and each drawn block alone), prints signoff/pending and runs `make test`.
+in signoff/ (the chain, and each drawn block alone), prints signoff/pending and runs `make test`. The
+rows of corners/recovery.toml (the whole receiver's step, REF-return and filter transients, the 1 ms
+power-up) are not in CI: `make recovery` runs them.
 
 ## Pins
 
@@ -256,7 +262,7 @@ these pictures from the GDS that `make build` writes.
 | model/ | the chain model (chain.py), its block bench (blocks.py), its comparison with the receiver (bench.py), the noise equations (noise.py) and the SNR estimate's bench (snr.py) |
 | tests/ | pytest tests; tests/cases holds own inputs, tests/faults the planted faults |
 | signoff/ | the configurations (the chain, and each drawn block alone), the locked limits and the pending list |
-| corners/ | the corner crossings and the stress decks' bench, a configuration that CI does not run |
+| corners/ | configurations that CI does not run: the corner crossings with the stress decks' bench (crossings.toml), and the long transients' rows (recovery.toml) |
 | doc/ | datasheet and its curves, design note with the error budget and the model, design review record and its coverage, design failures, records of the runs outside CI, layout picture |
 | scripts/ | runs outside CI: corner crossings (with the skewed MOS corners), stress decks, SETTLE phases, the model's records, the datasheet |
 
@@ -272,8 +278,11 @@ these pictures from the GDS that `make build` writes.
   step at mid-period and 5 us before a rising LO edge are not built (signoff/pending,
   valid_commit_delay). Until then the firmware applies the rule that the datasheet gives for
   OUTP/OUTN to OFP/OFN too.
-- REF's return (bench refret) runs at tt and ss_cold only; `make recovery` at the other three corners
-  has not been run with it.
+- The whole receiver's step, REF-return and filter rows and the 1 ms power-up rows are not in CI
+  (corners/recovery.toml, `make recovery`). They were last met at tt and ss_cold in the clean-clone CI
+  at 93fcdc6, which held them; `make recovery` has not run on this release's step and REF-return
+  decks, so REF's return at ss_hot, ff_hot and ff_cold has never run, and doc/recovery.md is an
+  earlier release's record.
 - The chain decks keep ngspice's default solver: the whole sign-off run with KLU against it, and
   `make stress` with KLU, are not run.
 - CI takes far longer than its 30-minute aim (Run times).

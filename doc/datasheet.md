@@ -106,7 +106,7 @@ of its best-fit line, THD -81.7 dBc or better, OFP - OFN within 0.189% of its li
 settling 0.029% at most, no reset at twice the band top. The filter's gain is T / (Rin Cint), so it
 scales with the period (about 10 at 20 kHz, 2 at 100 kHz). The missing-REF timer counts time, not
 periods: 52 to 78 us (bench bias_valid) is 1.0 to 1.6 periods at 20 kHz and 5.2 to 7.8 periods at
-100 kHz, so at 100 kHz VALID falls later than the 4 periods that the row ref_valid_low holds at 50 kHz
+100 kHz, so at 100 kHz VALID falls later than the 4 periods that the rows refret_valid_low_* hold at 50 kHz
 (from the timer's figures; no REF-stop run was made at 100 kHz). At 20 kHz the shortest timer, 52.3 us
 at ff_hot, is 4.6% longer than a period; the 20 kHz runs were made at tt, ss_cold and ss_hot, not at
 ff_hot.
@@ -268,12 +268,12 @@ C1 for seconds, and its DC there compresses the tone's gain. The step detector (
 mean of the Gilbert cell's split-tail difference over about two periods, so that the tone cancels,
 and trips at about 40 mV of DC referred to the Gilbert input (bench stepdet: 35.1 to 45.5 mV over the
 five corners). A trip resets the couplers as SETTLE would, for 2 periods, releases them at a rising LO
-edge and keeps VALID low until 5 periods after the release. The rows step_up_*, step_down_*,
-step_under_* and ref_* (bench steps, tt and ss_cold; the other corners in doc/recovery.md) hold both
+edge and keeps VALID low until 5 periods after the release. The rows step_up_*, step_down_* and
+step_under_* (bench steps, corners/recovery.toml, run by `make recovery` outside CI) hold both
 outputs within 2% of their settled reading whenever VALID is high, and VALID back within 12 periods:
 after +-200 nA, OUTP - OUTN within 0.017% and OFP - OFN within 0.34%, VALID back after 9.0 periods (the
-clean-clone sign-off run at e885dad: tt and ss_cold, each at 15 and 35 dB). At ss_hot, ff_hot and ff_cold (`make recovery`,
-doc/recovery.md) all the step rows met: the worst were OUTP - OUTN 1.19% high in the period that holds a
+clean-clone sign-off run at e885dad, when CI still held these rows: tt and ss_cold, each at 15 and 35
+dB). At ss_hot, ff_hot and ff_cold (an earlier `make recovery`, doc/recovery.md) all the step rows met: the worst were OUTP - OUTN 1.19% high in the period that holds a
 +200 nA step at ss_hot, 15 dB, which ends before VALID falls, and 1.79% for the step just under the
 threshold at ss_hot, 35 dB.
 

@@ -471,3 +471,14 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   Fix: the bench's time-out is 60 minutes. That run (`signoff sim signoff/hokpilot.toml powerup
   --corner tt,ss_cold,ff_hot --at ramp_us=1000 -j 3`) took 50.8 minutes and met the rows: release
   160 to 400 us before the check, coupled nodes within 1.194 mV, tone 73.14 to 89.15 mV.
+- **CI ran past its time limit.** The clean-clone CI of the commit that added bench refret took
+  11 853 s on 8 cores, and the CI that a submission must pass stops at 2 hours. Cause: the whole
+  receiver's step, REF-return and filter transients (4460 to 5038 s, 3814 to 3957 s and 1733 to
+  1846 s a run on one thread in that CI) and the 1 ms power-up ramp (over 30 minutes a run) took
+  about 43 000 of the run's 77 000 processor seconds, on top of the locked rows' 25 chain transients
+  of 470 to 710 s each. A step deck with the filter costs about 50 s a period against about 15 s
+  without it (scratch runs: 8 periods of the 15 dB step deck at tt took 419 s with four runs on the
+  machine; KLU took 342 s, its matrix load still 84% of the time, so the solver is not where the
+  time goes). Fix: those rows moved to corners/recovery.toml, run by `make recovery` at every corner
+  outside CI; the step deck no longer stops REF (bench refret does, at 15 dB with REF resuming high
+  and BW high, as the step deck's stop did), so a 15 dB step deck runs 46 periods instead of 66.
