@@ -26,15 +26,13 @@ holds each period's average, or an IIR of it, for an ADC.
 
 ## Results
 
-From `signoff run signoff/hokpilot.toml` in `.ci/run` on a clean clone at e885dad, with an empty HOME
+From `signoff run signoff/hokpilot.toml` in `.ci/run` on a clean clone at 9992447, with an empty HOME
 (the configuration's spec table), at the five corners of the specification (tt 3.3 V 27 C; ss 3.0 V 85 C
 and -40 C; ff 3.6 V 85 C and -40 C) and 10 fixed-seed mismatch samples at tt. The verdict was SIGNOFF
-PASS: all 64 rows met at every corner they run at, and the 4 planted faults were caught. signoff prints
-its figures to four places: the row on OUTP - OUTN after REF's return reads 0 there; the same waves
-read again to more places give 0.00002% at tt (0.02 uV on a 102.9 mV reading) and 0.00005% at ss_cold
-(0.05 uV on 112.95 mV). The six rows on REF's return stopped low and high (refret_*) came later; the
-clean-clone CI at 93fcdc6 met them at tt and ss_cold (doc/review.md, C4) and stopped the power-up runs
-on the 1 ms ramp at its time-out (Run times), so this table stays that of e885dad.
+PASS: all 49 rows met at every corner they run at (the stretch row snr printed beside them), and the 4
+planted faults were caught. The rows of the whole receiver's step-recovery, REF-return and filter
+transients and of the 1 ms power-up ramp are not in this table: they are rows of corners/recovery.toml,
+which `make recovery` runs outside CI (doc/recovery.md, and Run times below).
 
 The column "simulated" says
 what each figure comes from, as the bench's run folder shows it: the receiver to OUTP and OUTN, or the
@@ -57,15 +55,29 @@ folders show the drawn blocks "extracted by Magic". doc/datasheet.md gives every
 | Chain lower -3 dB edge, photocurrent to demodulator input, each gain | at most 5 | 0.0032923 | kHz | ff_hot gain=15 | receiver to OUTP and OUTN, drawn blocks extracted | met |
 | Chain upper -3 dB edge, photocurrent to demodulator input, each gain | at least 150 | 272.69 | kHz | ss_hot gain=35 | receiver to OUTP and OUTN, drawn blocks extracted | met |
 | THD at the demodulator input, tone at the top of the gain band | at most -50 | -62.24 | dBc | ff_hot gain=35 | receiver to OUTP and OUTN, drawn blocks extracted | met |
-| Demodulated output from its best-fit line, % of reading, band ends and middle | at most 2 | 0.1344 | % | ss_cold gain=35 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Demodulated output from its best-fit line, % of reading, band ends and middle | at most 2 | 0.1345 | % | ss_cold gain=35 | receiver to OUTP and OUTN, drawn blocks extracted | met |
 | Model against transistors, demodulated output at 50 nA pp, 25 dB | at most 3 | 0.2821 | % | tt | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
 | SNR at 0.2 nA pp, 10 Hz output bandwidth, shot noise included (model from .noise) | at least 20 | 25.42 | dB | ff_hot | model from .noise, receiver with the drawn blocks extracted | met (stretch) |
 | Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted (typical) | at least 40, at most 160 | 81.177 | mV | tt | receiver to OUTP and OUTN, drawn blocks extracted | met |
 | Demodulated output at 50 nA pp, 25 dB, zero-tone output subtracted | at least 40, at most 160 | 73.067 | mV | ff_cold | receiver to OUTP and OUTN, drawn blocks extracted | met |
 | Reference settled within 5% after the supply ramp ends, fast and slow ramps | at most 100 | 1.064 | us | ss_hot ramp_us=1 | schematic | met |
 | Reference current after start-up, away from the zero-current state | at least 2 | 7.7702 | uA | ss_cold ramp_us=1 | schematic | met |
-| Linearity at 35 dB over 10 mismatch samples | at most 2 | 0.0841 | % | tt gain=35 sample 6 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Linearity at 35 dB over 10 mismatch samples | at most 2 | 0.0851 | % | tt gain=35 sample 6 | receiver to OUTP and OUTN, drawn blocks extracted | met |
 | THD at 35 dB band top over 10 mismatch samples | at most -50 | -79.17 | dBc | tt gain=35 sample 4 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| POR releases the couplers at least 40 us before they are checked (review R4) | at least 40 | 79.997 | us | ss_cold ramp_us=1 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Coupled nodes against their references after the POR releases them (review R4) | at most 20 | 0.43 | mV | ff_hot ramp_us=1 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Tone output after power-up with SETTLE held low, 50 nA pp at 25 dB (review R4) | at least 40, at most 160 | 73.144 | mV | ff_hot ramp_us=1 | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Output shift when SETTLE falls at a tone peak, 200 nA pp at 15 dB, % of reading | at most 0.5 | 0.00017657 | % | ss_hot | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Output shift when VDDA falls from 3.6 to 3.0 V after settling, 50 nA pp at 25 dB, % of reading | at most 2 | 0.34934 | % | ss_cold | receiver to OUTP and OUTN, drawn blocks extracted | met |
+| Missing-REF timer, last rising REF edge to hold, REF stopped low | at least 52, at most 78 | 52.275 | us | ff_hot | schematic | met |
+| Missing-REF timer, last rising REF edge to hold, REF stopped high | at least 52, at most 78 | 52.275 | us | ff_hot | schematic | met |
+| VALID rises 5 REF periods after rst falls | at least 4.9, at most 5.1 | 5.0004 | periods | ss_hot | schematic | met |
+| rst high time after a 3 us trip pulse, in REF periods | at least 2 | 2.675 | periods | ss_hot | schematic | met |
+| Post-amp output CM reference moved by a VDDA drop from 3.6 to 3.0 V | at least -10, at most 10 | -1.318 | mV | ff_hot | schematic | met |
+| Model: demodulated output from its best-fit line over 16 amplitudes, 20 to 200 nA pp at 15 dB | at most 2 | 0.0846 | % | ss_cold | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
+| Model: demodulated output from its best-fit line over 16 amplitudes, 6 to 60 nA pp at 25 dB | at most 2 | 0.0763 | % | ss_cold | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
+| Model: demodulated output from its best-fit line over 16 amplitudes, 2 to 20 nA pp at 35 dB | at most 2 | 0.0859 | % | ss_cold | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
+| Model: Gilbert conversion gain, output per input peak, within its gain budget of 2.6 +-25% | at least 1.95, at most 3.25 | 2.5072 |  | ss_hot | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
 | Post-amp gain at 50 kHz, follower input to output, less 15, 25 or 35 dB (review R1) | at least -1, at most 1 | -0.17833 | dB | ff_hot gain=35 | accouple extracted | met |
 | Post-amp output CM back within 20 mV of its level before, 40 us after both outputs are let go from a rail | at most 20 | 0 | mV | tt gain=15 rail=0 | accouple extracted | met |
 | C1 transfer at 50 kHz into the post-amp input (review R6) | at least 0.95 | 0.96594 |  | ff_hot | accouple extracted | met |
@@ -73,21 +85,7 @@ folders show the drawn blocks "extracted by Magic". doc/datasheet.md gives every
 | Gilbert tail sinks, worst Vds - Vdsat over the run (review R3) | at least 100 | 259.49 | mV | ss_hot | lodrv, gilbert extracted | met |
 | LO crossing: both quad gate lines high, shorter of the two crossings (review R5) | at least 0.2 | 0.76 | ns | ff_cold | lodrv, gilbert extracted | met |
 | LO duty cycle (review R5) | at least 45, at most 55 | 50.009 | % | ss_hot | lodrv, gilbert extracted | met |
-| Post-amp output CM reference moved by a VDDA drop from 3.6 to 3.0 V | at least -10, at most 10 | -1.318 | mV | ff_hot | schematic | met |
-| Missing-REF timer, last rising REF edge to hold, REF stopped low | at least 52, at most 78 | 52.275 | us | ff_hot | schematic | met |
-| Missing-REF timer, last rising REF edge to hold, REF stopped high | at least 52, at most 78 | 52.275 | us | ff_hot | schematic | met |
-| VALID rises 5 REF periods after rst falls | at least 4.9, at most 5.1 | 5.0004 | periods | ss_hot | schematic | met |
-| rst high time after a 3 us trip pulse, in REF periods | at least 2 | 2.675 | periods | ss_hot | schematic | met |
 | Input-referred noise at 50 kHz to the Gilbert input, 35 dB, photodiode shot noise excluded (review R8) | at most 1.5 | 0.94995 | pA/rtHz | ff_hot | receiver to OUTP and OUTN, drawn blocks extracted | met |
-| Output shift when SETTLE falls at a tone peak, 200 nA pp at 15 dB, % of reading | at most 0.5 | 0.00017657 | % | ss_hot | receiver to OUTP and OUTN, drawn blocks extracted | met |
-| Output shift when VDDA falls from 3.6 to 3.0 V after settling, 50 nA pp at 25 dB, % of reading | at most 2 | 0.34933 | % | ss_cold | receiver to OUTP and OUTN, drawn blocks extracted | met |
-| POR releases the couplers at least 40 us before they are checked (review R4) | at least 40 | 79.997 | us | ss_cold ramp_us=1 | receiver to OUTP and OUTN, drawn blocks extracted | met |
-| Coupled nodes against their references after the POR releases them (review R4) | at most 20 | 1.194 | mV | ff_hot ramp_us=1000 | receiver to OUTP and OUTN, drawn blocks extracted | met |
-| Tone output after power-up with SETTLE held low, 50 nA pp at 25 dB (review R4) | at least 40, at most 160 | 73.14 | mV | ff_hot ramp_us=1 | receiver to OUTP and OUTN, drawn blocks extracted | met |
-| Model: demodulated output from its best-fit line over 16 amplitudes, 20 to 200 nA pp at 15 dB | at most 2 | 0.0846 | % | ss_cold | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
-| Model: demodulated output from its best-fit line over 16 amplitudes, 6 to 60 nA pp at 25 dB | at most 2 | 0.0763 | % | ss_cold | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
-| Model: demodulated output from its best-fit line over 16 amplitudes, 2 to 20 nA pp at 35 dB | at most 2 | 0.0859 | % | ss_cold | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
-| Model: Gilbert conversion gain, output per input peak, within its gain budget of 2.6 +-25% | at least 1.95, at most 3.25 | 2.5072 |  | ss_hot | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
 | Step detector threshold, positive DC at the Gilbert input (LO static) | at least 30, at most 50 | 45.45 | mV | ss_hot | schematic | met |
 | Step detector threshold, negative DC at the Gilbert input, magnitude (LO static) | at least 30, at most 50 | 45.45 | mV | ss_hot | schematic | met |
 | Step detector trips during 10 periods of a 78 mV peak in-phase tone at the Gilbert input, twice the band top | at most 0 | 0 |  | tt | schematic | met |
@@ -96,21 +94,6 @@ folders show the drawn blocks "extracted by Magic". doc/datasheet.md gives every
 | Output filter integrator common-mode loop phase margin, sampling onto the hold capacitors | at least 55 | 69.63 | deg | ff_cold | schematic | met |
 | Output filter buffer differential loop phase margin, 10 pF at each output | at least 55 | 88.86 | deg | ss_cold | schematic | met |
 | Output filter buffer common-mode loop phase margin, 10 pF at each output | at least 55 | 88.72 | deg | ss_cold | schematic | met |
-| OUTP - OUTN within 2% of its settled reading over every period with VALID high, DC step of +200 nA under a band-top tone | at most 2 | 0.0168 | % | tt gain=35 | whole receiver, drawn blocks extracted | met |
-| OFP - OFN within 2% of its settled reading whenever VALID is high outside the update window, DC step of +200 nA, BW low | at most 2 | 0.3402 | % | tt gain=35 | whole receiver, drawn blocks extracted | met |
-| VALID high again after a DC step of +200 nA | at most 12 | 9.0005 | periods | tt gain=15 | whole receiver, drawn blocks extracted | met |
-| OUTP - OUTN within 2% of its settled reading over every period with VALID high, DC step of -200 nA (back to 1 uA) under a band-top tone | at most 2 | 0.0164 | % | ss_cold gain=35 | whole receiver, drawn blocks extracted | met |
-| OFP - OFN within 2% of its settled reading whenever VALID is high outside the update window, DC step of -200 nA (back to 1 uA), BW high | at most 2 | 0.0394 | % | ss_cold gain=15 | whole receiver, drawn blocks extracted | met |
-| VALID high again after a DC step of -200 nA (back to 1 uA) | at most 12 | 9.0005 | periods | tt gain=15 | whole receiver, drawn blocks extracted | met |
-| OUTP - OUTN within 2% over every period with VALID high, DC step just under the detector threshold at 35 dB, band-top tone | at most 2 | 1.5981 | % | ss_cold gain=35 | whole receiver, drawn blocks extracted | met |
-| OFP - OFN within 2% whenever VALID is high, DC step just under the detector threshold at 35 dB, band-top tone, BW high | at most 2 | 0.2897 | % | ss_cold gain=35 | whole receiver, drawn blocks extracted | met |
-| No reset for the DC step just under the detector threshold, band-top tone | at most 0 | 0 |  | tt gain=35 | whole receiver, drawn blocks extracted | met |
-| VALID low within 4 periods of the last rising REF edge when REF stops | at most 4 | 3.8395 | periods | ss_cold gain=15 | whole receiver, drawn blocks extracted | met |
-| OUTP - OUTN within 2% over every period with VALID high after REF returns from a 200 us stop | at most 2 | 0 | % | tt gain=15 | whole receiver, drawn blocks extracted | met |
-| OFP - OFN within 2% whenever VALID is high after REF returns from a 200 us stop, BW high | at most 2 | 0.0248 | % | ss_cold gain=15 | whole receiver, drawn blocks extracted | met |
-| OFP - OFN from its best-fit line, % of reading, band ends and middle | at most 2 | 0.1308 | % | ss_cold gain=25 | whole receiver, drawn blocks extracted | met |
-| OFP - OFN peak-to-peak outside the 1.5 us update window, % of reading, each tone step | at most 0.1 | 0.0003 | % | ss_cold gain=25 | whole receiver, drawn blocks extracted | met |
-| OFP - OFN within 1% of its final reading one period after OUTP - OUTN settles, amplitude step to the band top | at most 1 | 0.0454 | % | tt gain=25 | whole receiver, drawn blocks extracted | met |
 | No reset during 5 periods of a tone at twice the band top | at most 0 | 0 |  | tt gain=15 | receiver to OUTP and OUTN, drawn blocks extracted | met |
 | Model against transistors, OFP - OFN at 50 nA pp, 25 dB | at most 3 | 1.2116 | % | tt | model, block runs with the drawn blocks extracted (comparison: whole receiver) | met |
 
@@ -219,25 +202,29 @@ whole receiver (bench/filter.inc). With the filter's input network as load, a to
 81.180 mV on OUTP - OUTN against 81.181 mV with the whole filter in place (scratch runs at tt, 50 nA pp,
 120-160 us), and took 118 s for 200 us against 280 s, on a machine running other simulations.
 
-One lin transient of 39 periods (35 dB, ss_cold, receiver up to OUTP and OUTN) took 474 s on one
-thread in the last clean-clone CI (run folder's file times), with the other simulations on the 8 cores,
-against 108 s before the step detector, the bias block's logic and the output filter; the same deck on
-the whole receiver took 975 s in a scratch run. The plan's budget was 120 s a chain transient: the
-step detector and the bias block's logic take the chain from 190 to 404 transistors, and the filter's
-update events about double the time points of each period. The decks use ngspice's default solver
-(Sparse 1.3, as each run log says); KLU, which ran an earlier chain about 35% faster, waits for the
-whole-run comparison with it (signoff/pending, klu_comparison).
+One lin transient of 39 periods (35 dB, ss_cold, receiver up to OUTP and OUTN) took 430 s on one
+thread in the last clean-clone CI (9992447; run folder's file times), with the other simulations on
+the 8 cores, against 108 s before the step detector, the bias block's logic and the output filter; the
+same deck on the whole receiver took 975 s in a scratch run. The plan's budget was 120 s a chain
+transient: the step detector and the bias block's logic take the chain from 190 to 404 transistors,
+and the filter's update events about double the time points of each period. The decks use ngspice's
+default solver (Sparse 1.3, as each run log says). KLU ran 8 periods of the 15 dB step deck at tt in
+342 s against 419 s (scratch runs, four at once on the machine), with the matrix load still 84% of its
+time: the PSP models' evaluation, not the solver, sets the pace. KLU waits for the whole-run comparison
+with the default solver (signoff/pending, klu_comparison).
 
-The last clean-clone CI (93fcdc6, `.ci/run` with an empty HOME) took 11 853 s on the 8 cores, 10 830 s
-of it the chain configuration's spec rows and 989 s its planted faults (4 of 4 caught); 208 tests
-passed. It ended SIGNOFF FAIL for the chain's configuration, 67 of 70 spec items passed: the three
-power-up runs on the 1 ms ramp were stopped at signoff's default time-out of 30 minutes
-(doc/failures.md). The bench now has 60
-minutes; run again alone at its three corners with three CI simulations beside it, it took 50.8
-minutes and met its rows. Every other row was met, and the drawn blocks' four configurations ended
-SIGNOFF PASS. In that run each step deck took 4460 to 5038 s on one thread and each REF-return deck
-3814 to 3957 s, against 2328 to 2636 s for the step decks in the CI before (e885dad, 6359 s in all);
-the step and REF-return benches now have 120 minutes. The aim is 30 minutes (review B5), not met.
+The last clean-clone CI (9992447, `.ci/run` with an empty HOME) took 4094 s on the 8 cores: 3112 s
+the chain configuration's spec rows (49 of 49 met) and 949 s its planted faults (4 of 4 caught; for
+their last 11 minutes `make recovery` ran beside them), then 212 tests passed; every configuration
+ended SIGNOFF PASS. The CI before (93fcdc6) took 11 853 s and ended SIGNOFF FAIL on the 1 ms power-up
+runs' time-outs: there the whole receiver's step decks took 4460 to 5038 s a run, the REF-return decks
+3814 to 3957 s and the filter decks 1733 to 1846 s, and the 1 ms power-up runs passed 30 minutes.
+Those rows now live in corners/recovery.toml, which CI does not run (`make recovery`). In the
+9992447 run the locked rows' simulations (lin at five corners and three gains and its ten mismatch
+samples, tone, power, start-up, band, the loops, the model at tt) took about 16 250 processor
+seconds, 34 minutes of the 8 cores, the project's own rows about 8 400 more, and the planted faults
+(which follow the spec rows) 16 minutes, most of it the Gilbert fault's five model_blocks runs; so
+the aim of 30 minutes (review B5) is not met.
 
 ## Layout
 
@@ -285,7 +272,7 @@ these pictures from the GDS that `make build` writes.
   earlier release's record.
 - The chain decks keep ngspice's default solver: the whole sign-off run with KLU against it, and
   `make stress` with KLU, are not run.
-- CI takes far longer than its 30-minute aim (Run times).
+- CI takes 68 minutes against its 30-minute aim (Run times).
 - The second channel (two receivers side by side, with crosstalk rows) is not built.
 - lin at 35 dB, ff_cold, mismatch sample 6 stopped on 'timestep too small' at a falling REF edge in
   an earlier `make crossings` (doc/crossings.md). Its cause was not found. This release's deck runs

@@ -36,7 +36,7 @@ signoff/pending.
 | C5 | a faster solver can lose the operating point silently | every chain transient deck (lin, tone, release, supply, power, filt, steps, powerup, stress, and the model's whole-receiver tone) includes bench/start.inc after its tran: no figure unless rst is high when SETTLE falls (power-up: when the POR ends) and falls within 1 us after the first rising LO edge after it; tests/test_start.py runs the check on a stand-in deck released on time, a period late, 2 us late, early, before SETTLE, never, and with rst's sign swapped. KLU is not used: the whole sign-off comparison against the default solver is not run; listed in signoff/pending (klu_comparison) | the check found two late starts, both mended (doc/failures.md, start of the chain transients); rst falls 0.6 to 1.23 ns after the edge in cut decks at every corner run |
 | V1 | a step inside a period, or under the threshold | rows step_under_out, step_under_filt; the datasheet's step-recovery section | see B1 and B2 |
 | V2 | the filter in every chain transient: run time and NaN stops | model bench at tt on the whole receiver; tests/test_netlists.py; doc/failures.md | whole receiver and load model agree on OUTP - OUTN within 0.001% (tone deck at tt, scratch); tests pass |
-| B5 | new rows would not fit CI | one chain transient timed with the four blocks drawn; CI's time (README) | lin at 35 dB, ss_cold: 428 s on one thread with the new blocks (README), 447 s in CI; CI 6359 s on a clean clone at e885dad (spec rows 5420 s, planted faults 912 s; each step deck 2328 to 2636 s), against the 30-minute aim: not met; the CI at 93fcdc6 (with bench refret) took 11 853 s, 989 s of it the planted faults, each step deck 4460 to 5038 s, each REF-return deck 3814 to 3957 s |
+| B5 | new rows would not fit CI | one chain transient timed with the four blocks drawn; CI's time (README) | lin at 35 dB, ss_cold: 428 s on one thread with the new blocks (README), 447 s in CI; CI 6359 s on a clean clone at e885dad (spec rows 5420 s, planted faults 912 s; each step deck 2328 to 2636 s), against the 30-minute aim: not met; the CI at 93fcdc6 (with bench refret) took 11 853 s, 989 s of it the planted faults, each step deck 4460 to 5038 s, each REF-return deck 3814 to 3957 s; the long whole-receiver transients and the 1 ms power-up then moved to corners/recovery.toml (`make recovery`, not CI), and the CI at 9992447 took 4094 s (spec rows 3112 s, planted faults 949 s, every configuration SIGNOFF PASS), lin at 35 dB, ss_cold 430 s: still over the aim |
 
 The review's hand checks (TIA loop, TIA noise at ff_hot, resistor flicker, post-amp bandwidth at 35 dB and
 loop at 15 dB, chain upper edge at ss_hot, THD at 39 mV) are covered by the locked rows tia_pm, noise,
