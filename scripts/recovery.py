@@ -72,8 +72,9 @@ def rows_for(config, case):
 
 def judge_at(case, returncode, text, rows):
     """judge() on the rows in `rows` alone. signoff sim judges every row of the bench at the point it is
-    given, so a row whose figure the deck gives only at another gain reads 'not measured' and the exit is
-    1; such rows are set aside and named, and the exit counts as 0 only when they alone were not met."""
+    given, so a row whose figure the deck gives only at another point (gain, ramp) reads 'not measured'
+    and the exit is 1; such rows are set aside and named, and the exit counts as 0 only when they alone
+    were not met."""
     outside = {}
     kept = []
     for line in text.splitlines():
@@ -88,7 +89,7 @@ def judge_at(case, returncode, text, rows):
     if explained and not passed:
         word += f"; signoff sim exit {returncode}"
     if outside:
-        word += "; not judged here, their figures come from another gain: " + ", ".join(sorted(outside))
+        word += "; not judged here, their rows hold at another point of the bench: " + ", ".join(sorted(outside))
     return shown, word, passed
 
 
