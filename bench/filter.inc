@@ -8,7 +8,10 @@ cwofp OFP 0 20f
 cwofn OFN 0 20f
 
 * PINS
-bbw bws 0 v = v(VDDA) * (bw > 0.5 || time >= bw_at ? 1 : 0)
+* BW rises over 2 ns at bw_at, as the other pins' sources do. A step with no rise time at a rising
+* LO edge stopped bench steps at ff_cold, 35 dB on 'timestep too small' at that edge (doc/failures.md).
+vbwr bwr 0 pwl(0 0 {bw_at} 0 {bw_at + 2n} 1)
+bbw bws 0 v = v(VDDA) * (bw > 0.5 ? 1 : v(bwr))
 rbw bws BW 1k
 * 10 pF on each output pin, as on OUTP and OUTN
 cofp OFP 0 10p

@@ -107,12 +107,21 @@ bands, error budget and the model; doc/sweeps.md, doc/dynamic_range.md, doc/cros
 doc/release_phases.md and doc/recovery.md hold the runs outside CI. The whole receiver's step-recovery,
 REF-return and filter transients (rows step_*, refret_*, filt_*) and the power-up on the 1 ms ramp
 (rows powerup_*_slow) take 29 to 84 minutes a run, so they are rows of corners/recovery.toml, which
-`make recovery` runs at every corner and CI does not (signoff/pending, recovery_outside_ci). In the
-last `make recovery` (simulated at 6faffac, before the REF-return bench existed) all 21 runs met their
-rows: the step and filter benches at ss_hot, ff_hot and
-ff_cold (worst: OUTP - OUTN 1.19% high in the period holding a +200 nA step at ss_hot, 15 dB, before
-VALID falls; 1.79% for the step just under the threshold at ss_hot, 35 dB), and lin and filt at 25 dB
-with a 20 and a 100 kHz pilot at tt, ss_cold and ss_hot (lin within 0.121%, OFP - OFN within 0.189%).
+`make recovery` runs at every corner and CI does not (signoff/pending, recovery_outside_ci). The last
+`make recovery` (simulated at 330f0c6: `RECOVERY_ARGS="--bench steps,refret,filt,powerup --corner
+tt,ss_cold"`, and the power-up at ff_hot beside it) ran 17 of its 40 cases and met every row in them:
+the step bench at 15 and 35 dB, REF's return resuming high and low and the filter's bench at tt and
+ss_cold, the filter's bench with a 20 and a 100 kHz pilot there, and the 1 ms power-up at tt, ss_cold
+and ff_hot. Its figures at tt and ss_cold equal those of the CI runs that held these rows (OUTP -
+OUTN within 0.0168% after +-200 nA and 1.5981% for the step just under the threshold, OFP - OFN within
+0.3402%, VALID back after 9.0005 periods; after REF's return VALID low within 3.8395 periods and both
+outputs within 0.0167%; OFP - OFN within 0.1308% of its line; the 1 ms power-up released 160 to 400 us
+before the check, tone 73.143 to 89.15 mV). doc/recovery.md lists the other 23 cases (the step,
+REF-return and filter benches at ss_hot, ff_hot and ff_cold, lin with the 20 and 100 kHz pilots, the
+filter's pilot runs at ss_hot) as not run. An earlier record (doc/recovery.md as committed in f5bc706,
+simulated at 6faffac before the REF-return bench existed) met its 21 runs: the step and filter benches
+at ss_hot, ff_hot and ff_cold, and lin and filt at 25 dB with a 20 and a 100 kHz pilot at tt, ss_cold
+and ss_hot.
 
 ## Commands
 
@@ -266,10 +275,9 @@ these pictures from the GDS that `make build` writes.
   valid_commit_delay). Until then the firmware applies the rule that the datasheet gives for
   OUTP/OUTN to OFP/OFN too.
 - The whole receiver's step, REF-return and filter rows and the 1 ms power-up rows are not in CI
-  (corners/recovery.toml, `make recovery`). They were last met at tt and ss_cold in the clean-clone CI
-  at 93fcdc6, which held them; `make recovery` has not run on this release's step and REF-return
-  decks, so REF's return at ss_hot, ff_hot and ff_cold has never run, and doc/recovery.md is an
-  earlier release's record.
+  (corners/recovery.toml, `make recovery`). The last `make recovery` ran them at tt and ss_cold (and the
+  1 ms power-up at ff_hot) and met every row; at ss_hot, ff_hot and ff_cold it did not run them
+  (doc/recovery.md).
 - The chain decks keep ngspice's default solver: the whole sign-off run with KLU against it, and
   `make stress` with KLU, are not run.
 - CI takes 68 minutes against its 30-minute aim (Run times).

@@ -250,11 +250,13 @@ five corners). A trip resets the couplers as SETTLE would, for 2 periods, releas
 edge and keeps VALID low until 5 periods after the release. The rows step_up_*, step_down_* and
 step_under_* (bench steps, corners/recovery.toml, run by `make recovery` outside CI) hold both
 outputs within 2% of their settled reading whenever VALID is high, and VALID back within 12 periods:
-after +-200 nA, OUTP - OUTN within 0.017% and OFP - OFN within 0.34%, VALID back after 9.0 periods (the
-clean-clone sign-off run at e885dad, when CI still held these rows: tt and ss_cold, each at 15 and 35
-dB). At ss_hot, ff_hot and ff_cold (an earlier `make recovery`, doc/recovery.md) all the step rows met: the worst were OUTP - OUTN 1.19% high in the period that holds a
-+200 nA step at ss_hot, 15 dB, which ends before VALID falls, and 1.79% for the step just under the
-threshold at ss_hot, 35 dB.
+after +-200 nA, OUTP - OUTN within 0.017% and OFP - OFN within 0.34%, VALID back after 9.0 periods
+(`make recovery` at 330f0c6, tt and ss_cold, each at 15 and 35 dB, receiver with the drawn blocks
+extracted; the clean-clone sign-off run at e885dad, when CI held these rows, gave the same figures).
+At ss_hot, ff_hot and ff_cold an earlier `make recovery` (simulated at 6faffac, on an earlier release's
+circuits) met all the step rows: the worst were OUTP - OUTN 1.19% high in the
+period that holds a +200 nA step at ss_hot, 15 dB, which ends before VALID falls, and 1.79% for the
+step just under the threshold at ss_hot, 35 dB.
 
 What the firmware should know:
 
