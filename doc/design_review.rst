@@ -203,8 +203,7 @@ test or run named keeps it covered. Results of those runs are in the project not
      - Rows refret_valid_low_*, refret_out_* and refret_filt_* (bench refret at 15 dB: REF stopped low,
        so it resumes high, and stopped high, so it resumes low, for 200 us, BW low and then high), rows
        of corners/recovery.toml, run by ``make recovery`` at every corner, not by CI; row valid_delay
-       (bench bias_valid, in CI). Bench refret at ss_hot, ff_hot and ff_cold has not run
-       (signoff/pending, recovery_outside_ci).
+       (bench bias_valid, in CI). ``make recovery`` ran bench refret at all five corners.
    * - V1
      - A DC step that lands inside a period is demodulated as chopped DC over the rest of that period,
        so the period it lands in reads wrong before the detector (about one period of latency) can

@@ -108,20 +108,21 @@ doc/release_phases.md and doc/recovery.md hold the runs outside CI. The whole re
 REF-return and filter transients (rows step_*, refret_*, filt_*) and the power-up on the 1 ms ramp
 (rows powerup_*_slow) take 29 to 84 minutes a run, so they are rows of corners/recovery.toml, which
 `make recovery` runs at every corner and CI does not (signoff/pending, recovery_outside_ci). The last
-`make recovery` (simulated at 330f0c6: `RECOVERY_ARGS="--bench steps,refret,filt,powerup --corner
-tt,ss_cold"`, and the power-up at ff_hot beside it) ran 17 of its 40 cases and met every row in them:
-the step bench at 15 and 35 dB, REF's return resuming high and low and the filter's bench at tt and
-ss_cold, the filter's bench with a 20 and a 100 kHz pilot there, and the 1 ms power-up at tt, ss_cold
-and ff_hot. Its figures at tt and ss_cold equal those of the CI runs that held these rows (OUTP -
-OUTN within 0.0168% after +-200 nA and 1.5981% for the step just under the threshold, OFP - OFN within
-0.3402%, VALID back after 9.0005 periods; after REF's return VALID low within 3.8395 periods and both
-outputs within 0.0167%; OFP - OFN within 0.1308% of its line; the 1 ms power-up released 160 to 400 us
-before the check, tone 73.143 to 89.15 mV). doc/recovery.md lists the other 23 cases (the step,
-REF-return and filter benches at ss_hot, ff_hot and ff_cold, lin with the 20 and 100 kHz pilots, the
-filter's pilot runs at ss_hot) as not run. An earlier record (doc/recovery.md as committed in f5bc706,
-simulated at 6faffac before the REF-return bench existed) met its 21 runs: the step and filter benches
-at ss_hot, ff_hot and ff_cold, and lin and filt at 25 dB with a 20 and a 100 kHz pilot at tt, ss_cold
-and ss_hot.
+`make recovery` (simulated at 330f0c6 and 3b6eba5, on the schematic of the post-amp, bias block, step
+detector and filter with the drawn blocks extracted) met every row in the 37 of its 40 cases that
+completed: the step bench at 15 and 35 dB and REF's return resuming high and low at all five corners
+(but the step bench at ff_cold, 35 dB), the filter's bench at all five corners, the 1 ms power-up at tt,
+ss_cold and ff_hot, and lin and filt at 25 dB with a 20 and a 100 kHz pilot at tt, ss_cold and ss_hot
+(but the filter's pilot runs at ss_hot). The worst figures: OUTP - OUTN 1.19% high in the period that holds a +200 nA step at
+ss_hot, 15 dB (it ends before VALID falls) and 1.79% for the step just under the threshold at ss_hot,
+35 dB; OFP - OFN within 0.3402% after a step; VALID back after 8.0 to 9.0 periods; after REF's return
+VALID low within 2.59 to 3.84 periods and both outputs within 0.0167%; OFP - OFN within 0.1893% of its
+line at any pilot; the 1 ms power-up released 160 to 400 us before the check, tone 73.143 to 89.15 mV.
+The step bench at ff_cold, 35 dB stopped at 600 us on 'timestep too small' where the bench raised BW
+with no rise time on a rising LO edge (doc/failures.md); the bench now gives BW a 2 ns edge, and its
+rerun there, like the filter's pilot runs at ss_hot, was stopped unfinished when this record was
+written, so doc/recovery.md lists these three as not run. Every case but that one ran with BW's
+step of no rise time.
 
 ## Commands
 
@@ -275,9 +276,9 @@ these pictures from the GDS that `make build` writes.
   valid_commit_delay). Until then the firmware applies the rule that the datasheet gives for
   OUTP/OUTN to OFP/OFN too.
 - The whole receiver's step, REF-return and filter rows and the 1 ms power-up rows are not in CI
-  (corners/recovery.toml, `make recovery`). The last `make recovery` ran them at tt and ss_cold (and the
-  1 ms power-up at ff_hot) and met every row; at ss_hot, ff_hot and ff_cold it did not run them
-  (doc/recovery.md).
+  (corners/recovery.toml, `make recovery`). The last `make recovery` met every row in 37 of its 40
+  cases; the step bench at ff_cold, 35 dB stopped on 'timestep too small' at BW's ideal step, and its
+  rerun with BW's 2 ns edge, with the filter's two pilot runs at ss_hot, did not finish.
 - The chain decks keep ngspice's default solver: the whole sign-off run with KLU against it, and
   `make stress` with KLU, are not run.
 - CI takes 68 minutes against its 30-minute aim (Run times).

@@ -482,3 +482,14 @@ Runs are `signoff sim` at the corner named, on the schematic, unless a scratch r
   time goes). Fix: those rows moved to corners/recovery.toml, run by `make recovery` at every corner
   outside CI; the step deck no longer stops REF (bench refret does, at 15 dB with REF resuming high
   and BW high, as the step deck's stop did), so a 15 dB step deck runs 46 periods instead of 66.
+- **'Timestep too small' where BW rises on a rising LO edge, bench steps at ff_cold, 35 dB.** In
+  `make recovery` at 330f0c6 the step deck stopped at 600 us, the rising LO edge at which the deck
+  raises BW, with the step down to 2e-21 s and the trouble at the internal node of the output
+  filter's first delay resistor (xflt.xrt1). The same deck at 15 dB, at the other four corners and
+  bench refret (BW rising on the edge at 40 periods) ran through. Cause: the bench drove BW from a
+  B-source that stepped from 0 to VDDA with no rise time, at the same instant as the LO edge, where
+  BW's latch closes; at ff_cold the solver found no step across the two. Copies of the failing deck
+  run to 640 us passed 600 us both with BW rising half a period later and with BW rising over 2 ns
+  at the edge (scratch runs at ff_cold). Fix: bench/filter.inc drives BW with a 2 ns edge at bw_at,
+  as the benches drive REF, G1, G0 and SETTLE; decks that never raise BW (power, the model's
+  comparison) see the same 0 V.

@@ -32,7 +32,7 @@ signoff/pending.
 | C1 | crosstalk rows see one phase of the coupling | nothing yet: the second channel (two receivers side by side) is not built, so there are no crosstalk rows; listed in signoff/pending (second_channel) | not run |
 | C2 | missing-REF timer outside its window | rows bias_timer and bias_timer_high (bench bias_valid, every corner, 52 to 78 us) | 52.3 to 77.3 us (as B2) |
 | C3 | VALID falls after a step has already spoilt a reading | nothing yet in the receiver: the output filter still writes each period's value onto the hold at the next rising LO edge, with no commit delay; the rows with the step at mid-period and 5 us before a rising LO edge are not written; listed in signoff/pending (valid_commit_delay). Today's step rows (steps on a rising LO edge) are B1's | not run |
-| C4 | VALID rising on an empty integrator when REF returns | rows refret_valid_low_*, refret_out_*, refret_filt_* (bench refret at 15 dB: REF stopped low, so it resumes high, and stopped high, so it resumes low, for 200 us, first with BW low and then with BW high), rows of corners/recovery.toml, run by `make recovery` at every corner and not by CI; bench steps no longer stops REF (its stop repeated refret's with REF resuming high, BW high). `make recovery` has not run bench refret at ss_hot, ff_hot and ff_cold; listed in signoff/pending (recovery_outside_ci) | bench refret in the clean-clone CI at 93fcdc6, both held levels: VALID low 3.18 (tt) and 3.84 (ss_cold) periods after the last rising REF edge; after REF returns, VALID back 6.0 periods after the rising edge that ends a low stop and 6.75 periods after the end of a high stop (a quarter period before its falling edge); OUTP - OUTN within 0.0001% and OFP - OFN within 0.0001% with BW low and 0.010% (tt) and 0.017% (ss_cold) with BW high, no reset; `make recovery` at 330f0c6 (bench refret with its run in bench/steps_run.inc, tt and ss_cold, both held levels) gave the same figures |
+| C4 | VALID rising on an empty integrator when REF returns | rows refret_valid_low_*, refret_out_*, refret_filt_* (bench refret at 15 dB: REF stopped low, so it resumes high, and stopped high, so it resumes low, for 200 us, first with BW low and then with BW high), rows of corners/recovery.toml, run by `make recovery` at every corner and not by CI; bench steps no longer stops REF (its stop repeated refret's with REF resuming high, BW high). `make recovery` ran bench refret at all five corners | bench refret in the clean-clone CI at 93fcdc6, both held levels: VALID low 3.18 (tt) and 3.84 (ss_cold) periods after the last rising REF edge; after REF returns, VALID back 6.0 periods after the rising edge that ends a low stop and 6.75 periods after the end of a high stop (a quarter period before its falling edge); OUTP - OUTN within 0.0001% and OFP - OFN within 0.0001% with BW low and 0.010% (tt) and 0.017% (ss_cold) with BW high, no reset; `make recovery` at 330f0c6 (bench refret with its run in bench/steps_run.inc, tt and ss_cold, both held levels) gave the same figures; at ss_hot, ff_hot and ff_cold (`make recovery` at 330f0c6): VALID low 3.83, 2.59 and 2.60 periods after the last rising REF edge, OUTP - OUTN within 0.0000% and OFP - OFN within 0.0158% after the return, both held levels, both BW modes |
 | C5 | a faster solver can lose the operating point silently | every chain transient deck (lin, tone, release, supply, power, filt, steps, powerup, stress, and the model's whole-receiver tone) includes bench/start.inc after its tran: no figure unless rst is high when SETTLE falls (power-up: when the POR ends) and falls within 1 us after the first rising LO edge after it; tests/test_start.py runs the check on a stand-in deck released on time, a period late, 2 us late, early, before SETTLE, never, and with rst's sign swapped. KLU is not used: the whole sign-off comparison against the default solver is not run; listed in signoff/pending (klu_comparison) | the check found two late starts, both mended (doc/failures.md, start of the chain transients); rst falls 0.6 to 1.23 ns after the edge in cut decks at every corner run |
 | V1 | a step inside a period, or under the threshold | rows step_under_out, step_under_filt; the datasheet's step-recovery section | see B1 and B2 |
 | V2 | the filter in every chain transient: run time and NaN stops | model bench at tt on the whole receiver; tests/test_netlists.py; doc/failures.md | whole receiver and load model agree on OUTP - OUTN within 0.001% (tone deck at tt, scratch); tests pass |
