@@ -182,7 +182,7 @@ power-up) are not in CI: `make recovery` runs them.
 | SETTLE | in | VDDA CMOS | high: both couplers held at their references. Hold at least 2 periods after a gain change; VALID rises 5 periods after the release. REF must run for the release |
 | BW | in | VDDA CMOS | output filter mode: low, OFP - OFN holds the last period's average; high, a first-order IIR of those averages, a = 1/64 (about 64 periods). Latched while LO is high |
 | OUTP OUTN | out | about VDDA - 0.7 V | V(OUTP) - V(OUTN) rises with the in-phase tone; the benches load each pin with 10 pF |
-| OFP OFN | out | about vcmp, 1.4 to 1.6 V | the output filter: V(OFP) - V(OFN) is about 3.9 times the average of V(OUTP) - V(OUTN) over the period before each rising REF edge (less the 0.8 us of the last update), at 50 kHz, updated within 1 us after the edge and held between; 10 pF each |
+| OFP OFN | out | about vcmp, 1.4 to 1.6 V | the output filter: V(OFP) - V(OFN) is 3.9 times (tt; 2.44 to 6.59 over the five corners, bench ofilt_op, schematic) the average of V(OUTP) - V(OUTN) over the period before each rising REF edge (less the 0.8 us of the last update), at 50 kHz, updated within 1 us after the edge and held between; 10 pF each |
 | VALID | out | VDDA CMOS | high when a reading counts: low while the couplers are reset (SETTLE, POR, a DC light step seen by the step detector) and for 5 periods after their release, and low while REF is missing |
 
 The firmware reads either output while VALID is high and subtracts the zero-tone reading of the same gain;

@@ -37,7 +37,7 @@ The top cell is `hokpilot` in netlist/hokpilot.sp, with its pins in this order.
 | SETTLE | in | VDDA CMOS | high holds both couplers at their references |
 | BW | in | VDDA CMOS | output filter mode: low, OFP - OFN holds the last period's average; high, a first-order IIR of those averages (a = 1/64) |
 | OUTP, OUTN | out | about VDDA - 0.7 V | V(OUTP) - V(OUTN) rises with the in-phase tone |
-| OFP, OFN | out | about vcmp, 1.4 to 1.6 V | V(OFP) - V(OFN): the output filter's held reading, about 3.9 times the average of V(OUTP) - V(OUTN) over the period before the last rising REF edge, at 50 kHz |
+| OFP, OFN | out | about vcmp, 1.4 to 1.6 V | V(OFP) - V(OFN): the output filter's held reading, 3.9 times (tt; 2.44 to 6.59 over the five corners, bench ofilt_op, schematic) the average of V(OUTP) - V(OUTN) over the period before the last rising REF edge, at 50 kHz |
 | VALID | out | VDDA CMOS | high when the outputs may be read |
 
 The IIN level is the TIA's output common mode, vcmt, which the feedback resistors carry to the input. It
@@ -78,11 +78,15 @@ and the zero-tone reading of the same gain is subtracted from it.
   (the filter's input is cut at the edge while the integrator is sampled, 0.5 us, then the integrator is
   dumped in 0.3 us; bench ofilt_op) and held between updates: an ADC may sample it at any other time.
   With BW low it holds the average of V(OUTP) - V(OUTN) over the period before the edge, from the end of
-  the last dump (19.2 us of the 20 us at tt), times the filter's gain (about T / (Rin Cint): 3.9 at 50 kHz, about 10 at 20 kHz and
-  2 at 100 kHz); with BW high each update moves the held value 1/64 of the way to the new period's
-  value, a time constant of about 64 periods. While VALID is low every update is written whole, so the
-  IIR starts from a fresh value when VALID rises. BW may change at any time; it is latched while LO is
-  high, so that no update is split.
+  the last dump (19.2 us of the 20 us at tt), times the filter's gain, about T / (Rin Cint): at tt 3.9
+  at 50 kHz, about 10 at 20 kHz and 2 at 100 kHz. The gain follows the process corners and temperature
+  of the rhigh input resistors and the MIM integrating capacitors: 2.44 (ss_cold) to 6.59 (ff_hot) at
+  50 kHz over the five corners (bench ofilt_op, gain, from `signoff run signoff/hokpilot.toml`,
+  schematic filter), so OFP - OFN does not carry the same scale to tone amplitude as OUTP - OUTN. With
+  BW high each update moves the held value 1/64 of the way to the new period's value, a time constant
+  of about 64 periods. While VALID is low every update is written whole, so the IIR starts from a fresh
+  value when VALID rises. BW may change at any time; it is latched while LO is high, so that no update
+  is split.
 
 ## Operating conditions
 
@@ -104,7 +108,9 @@ The sign-off rows run with a 50 kHz pilot. With a 20 kHz and a 100 kHz pilot, `m
 extracted; 25 dB at tt, ss_cold and ss_hot) met the lin, thd and filter rows: OUTP - OUTN within 0.121%
 of its best-fit line, THD -81.7 dBc or better, OFP - OFN within 0.189% of its line, ripple 0.0006% and
 settling 0.029% at most, no reset at twice the band top. The filter's gain is T / (Rin Cint), so it
-scales with the period (about 10 at 20 kHz, 2 at 100 kHz). The missing-REF timer counts time, not
+scales with the period: about 10 at 20 kHz and 2 at 100 kHz at tt. It also follows the rhigh input
+resistors' and the MIM integrating capacitors' corners and temperature: 2.44 to 6.59 at 50 kHz over the
+five corners (Firmware sequence, Reading the output filter). The missing-REF timer counts time, not
 periods: 52 to 78 us (bench bias_valid) is 1.0 to 1.6 periods at 20 kHz and 5.2 to 7.8 periods at
 100 kHz, so at 100 kHz VALID falls later than the 4 periods that the rows refret_valid_low_* hold at 50 kHz
 (from the timer's figures; no REF-stop run was made at 100 kHz). At 20 kHz the shortest timer, 52.3 us
